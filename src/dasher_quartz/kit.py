@@ -31,6 +31,8 @@ LAYERS = {
     "Metal3": (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
@@ -83,6 +85,8 @@ RULES = {
     "Rppd.a": 0.5,      # rppd GatPoly width
     "LU.a": 20.0,       # P+Activ in NWell to an NWell tie
     "LU.b": 20.0,       # N+Activ in PWell to a substrate tie
+    "LU.d": 6.0,        # NWell tie Activ beyond Cont
+    "LU.d1": 6.0,       # substrate tie Activ beyond Cont
 }
 
 

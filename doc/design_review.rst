@@ -1,0 +1,227 @@
+Design review
+=============
+
+The table below follows every fault found in the architecture of xo32k to the
+change that fixed it and to the test or run that shows the fix holds. Before you
+change a part that a row names, read the row, and afterwards rerun what its last
+column lists. When your work finds a new fault in the architecture, add a row
+below the last one and carry the numbering on.
+
+How to read the table
+---------------------
+
+Rows R1 to R12 are the findings of the design review of the plan, and the
+architecture already carries their fixes. R13 and R14 turned up while bias_ref
+was being built. R15 to R17 come from a second reading of the plan, and their
+figures are hand estimates that nothing has simulated yet. Each failing case is
+told as it stood in the plan before the fix.
+
+A finding is high when a binding row fails at a specification corner, when the
+core stops working, or when the check that guards a row passes a broken circuit.
+It is medium when a figure, a margin or a method is wrong, and low when only an
+estimate or the meaning of a test changes.
+
+The last column names the locked row, project row, bench or unit test that
+covers the finding. Where that part does not exist in the repository yet, the
+column says "not built yet" and names what will cover it. Until then, the
+matching row in ``signoff/pending`` marks the gap.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 32 8 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 The cross-coupled pairs latch where the ac bench cannot see it
+     - With Cc = 1 pF and a clamp mirror ratio N of 15 to 20, the core's linear
+       modes have right-half-plane roots. A transistor sketch swung rail to rail
+       at 2 kHz to 5 kHz at all three corners, while .ac on the same bias still
+       reported a negative resistance of 263 kOhm to 624 kOhm.
+     - high
+     - Size N Cc at or below 0.75 (C0 + C_pin/2), make every sizing pass the
+       kick test, and drop the self-biased PMOS scheme, which latches at any N.
+     - Locked rows ``no_latch`` (the ac bench's kick run) and
+       ``startup_frequency`` (the start-up bench), and the modes of the nodal
+       core model in the analysis module, not built yet.
+   * - R2 The start-up current at ff_hot breaks 400 nA
+     - The first budget scaled the tt currents by temperature alone. In
+       simulation the reference grew by 1.38 from tt to ff_hot with rppd at bcs,
+       and the NMOS driver mirror's ratio rose from 20.7 to 27.6 as its diode's
+       V_GS fell to 46 mV. The ff_hot total came to 388 nA with ideal mirrors
+       and 455 nA as drawn.
+     - high
+     - The PMOS mirror sets the pair current and the common-mode loop trims G2.
+       Every clamp keeps 4 U_T or more at ff_hot, the reference runs at 2 x 15 nA
+       with a driver ceiling that is flat over temperature, the loop has its own
+       budget line, and the ff_hot column comes from simulation.
+     - The iref bench of bias_ref at ff_hot (project rows ``bias_ref_idd``,
+       ``bias_ref_flat``, ``bias_ref_outputs`` in ``signoff/xo32k.toml``), and
+       the unit test ``tests/test_bias_ref.py`` that holds every mirror diode's
+       V_GS at 4 U_T or more and every off device's current at ff_hot.
+   * - R3 The doubled-R1 row fails at ss_cold
+     - At -40 C with rppd at wcs, a PTAT ceiling gives only 53.5 nA a pair. With
+       R1 = 80 kOhm the crystal needs about 60 nW at 550 mV peak-to-peak, but the
+       two pairs deliver about 44 nW, so the amplitude settles near 404 mV, 26 %
+       below its value at 40 kOhm.
+     - high
+     - Set a driver ceiling of about 100 nA a pair that stays flat over
+       temperature. Before the core is drawn, run the describing-function sweep
+       at ss_cold and R1 = 80 kOhm and keep 30 % margin.
+     - Locked row ``amplitude_r1x2`` at ss_cold (the steady bench) and the core
+       study's describing-function sweep, not built yet.
+   * - R4 CI takes about 80 minutes against 60
+     - Ten transient runs of two minutes each at every corner make 60
+       CPU-minutes. The ``clamp_d_short`` fault repeats the steady deck at three
+       corners on one core, and DRC, LVS, extraction and the mismatch samples
+       come on top.
+     - high
+     - Start each run from one preset at the describing-function operating
+       point with every slow state set, let the pull bench share the run at the
+       corner's own supply, and allow 40 s of CPU a transient run. The first
+       extracted transient run measures the real times.
+     - The CPU-time table written by the first transient run on an extracted
+       xo32k, and CI's own duration, not built yet.
+   * - R5 The integration step decides the pull figure and damps the crystal
+     - On an ideal sustained xtal_32k, trap at T/200 reads -82 ppm and free step
+       control reads -5.2 %. A step that differs by 20 % between the 1.08 V and
+       1.32 V runs shows up as about 30 ppm of pulling, and Gear at T/200 adds
+       about 31 kOhm of loss to a 40 kOhm R1.
+     - medium
+     - Use ``method=trap`` with the same fixed maximum step of T/1000 or less at
+       every supply.
+     - The ring-down test of the passive xtal_32k (R1 within 1 %) and the pull
+       run repeated at half the step (within 0.5 ppm), not built yet.
+   * - R6 The self-biased PMOS driver leaves saturation
+     - With its gate tied to its drain, a pin rests one V_SG below VDD, at
+       0.95 V at tt and 1.08 V at ff_hot. A 275 mV peak then lifts the pin above
+       VDD at every corner.
+     - medium
+     - Drop the scheme. The common-mode loop sets the pins' DC level.
+     - The core study's pin DC levels at the three corners, not built yet.
+   * - R7 Long lv NMOS channels leak more
+     - At ff_hot with the gate at the source, a 1 um wide lv NMOS leaks 1.9 nA
+       at L = 0.13 um, 13 nA at 0.5 um and 2.6 nA at 10 um. A pull-down drawn
+       long by the old rule would take half of a 6.9 nA G2 at start-up.
+     - medium
+     - Make every off device a PMOS, a stacked NMOS, or a short narrow NMOS
+       whose gate sits below its source, and budget leakage device by device.
+     - The iref bench of bias_ref at ff_hot (project rows ``bias_ref_idd``,
+       ``bias_ref_flat``, ``bias_ref_outputs`` in ``signoff/xo32k.toml``), and
+       the unit test ``tests/test_bias_ref.py`` that holds every mirror diode's
+       V_GS at 4 U_T or more and every off device's current at ff_hot.
+   * - R8 A dead oscillator crashes the steady search instead of failing it
+     - With D_n shorted the oscillator never starts. Both presets decay at
+       R1/(2 L1) = 2.1 1/s, so no bracket exists and the post script stops.
+       Sign-off counts a crash under a fault as a fault that was not caught.
+     - medium
+     - Define the search for every outcome. It steps down to a 50 mV floor and
+       prints vpp_mv = 0 there, or steps up to the pins' headroom and prints
+       that value. Only an ngspice failure is an error.
+     - Unit tests of the search (a passive crystal gives 0, growth stops at the
+       cap, presets in both orders, a garbled log fails) and the
+       ``clamp_d_short`` fault, not built yet.
+   * - R9 One missing Vmim via leaves the plate connected
+     - The SG13_dev cap_cmim PCell fills the top plate with vias on a 1.26 um
+       pitch. A unit therefore holds many of them, and removing one changes no
+       net.
+     - low
+     - The ``cmim_plate_open`` patch removes every Vmim via of one unit.
+     - A test that the patched layout's top plate is open, before the LVS catch
+       counts, not built yet.
+   * - R10 The efficiency stretch row can be neither met nor measured
+     - At 275 mV a pin, the efficiency of about 2 V_b / V_p given in "A 4.2-MHz
+       Quartz Oscillator for Watch Applications", section 4, is 0.46 at 1.2 V
+       and 0.42 at 1.32 V. A flat extracted netlist with a single VDD cannot
+       separate the drivers' power from the rest.
+     - low
+     - Give the driver pairs their own supply pin VDDX. The row stays, and it
+       may stay unmet because the binding rows come first.
+     - The steady bench's ``eta`` figure (stretch row ``efficiency``), not built
+       yet.
+   * - R11 L1 of xtal_32k was 22.8 ppm off
+     - An L1 of 9,436.7 H puts the series resonance at 32,767.25 Hz.
+     - low
+     - Use L1 = 9,436.27 H, and 94.3627 H in the lowered-Q copy.
+     - The crystal test that xtal_32k resonates within 1 ppm of 32.768 kHz, not
+       built yet.
+   * - R12 The coupling capacitors were undercounted in the area
+     - A common-centroid 4 x 4 array of 0.25 pF units with a dummy ring and
+       wide-metal spacing takes about 7,800 um2, not the 3,000 um2 first
+       counted. A single cap_cmim device also holds no more than 8 pF.
+     - low
+     - Redo the area table, which now comes to 37,300 um2 against the
+       60,000 um2 limit.
+     - Locked row ``area`` on the drawn xo32k, not built yet.
+   * - R13 The flat branch does not fit in rppd
+     - The flat branch forces a PMOS source-gate voltage of about 0.28 V at tt
+       across its resistor to get about 15 nA, which takes about 19 MOhm. In
+       rppd at 260 Ohm a square that is about 72,000 squares, or about
+       28,000 um2 at a tight pitch, while the area table allows 7,000 um2 for
+       all rppd resistors together.
+     - medium
+     - Draw the flat branch's resistor in rhigh at about 1,360 Ohm a square,
+       which needs about 14,000 squares and 5,500 um2. Its negative temperature
+       coefficient also offsets the fall of V_SG with temperature. The plan's
+       device list gains rhigh next to rppd.
+     - The bias_ref layout and the iref bench, which holds the flat current
+       within 15 % of its tt value at the three corners.
+   * - R14 The flat branch is flat only at paired corners
+     - The specification corners pair the MOS and resistor corners, ss with res
+       wcs and ff with res bcs, and the flat branch is flat only along that
+       pairing. Crossed corners such as MOS ss with rhigh bcs move the flat
+       current far beyond 15 %, by about +50 % or more in a hand estimate from
+       the spreads of V_SG and sheet resistance.
+     - medium
+     - No fix in bias_ref. The corner-crossing study measures how far the
+       ceiling spreads over the crossings, and the core keeps its margin at the
+       worst of them.
+     - The corner-crossing study, not built yet (pending row
+       ``brief:study:crossings``).
+   * - R15 Nothing holds the DC voltage between XA and XB
+     - The common-mode loop senses only (XA + XB)/2, and the crystal is open at
+       DC. If mismatch makes XA's PMOS driver 3 % stronger than its NMOS driver
+       and XB's 3 % weaker, the mean does not move and the loop does not react.
+       The 3 nA left over flows only into about 20 nS of output conductance a
+       pin, which pushes the pins about 150 mV apart in opposite directions. At
+       1.08 V with a 275 mV peak, the drivers then leave saturation. The plan's
+       mismatch rows come after the core is drawn and check only resistance and
+       current.
+     - high
+     - Sense XA and XB separately and trim each pair's G2 to VDD/2 with a slow
+       loop of its own. Check the DC level of both pins over mismatch samples
+       before the core is drawn.
+     - The pin DC levels of xo_core over mismatch samples, not built yet
+       (pending row ``miss:pin_dc_mismatch``).
+   * - R16 A signed kick_growth lets a multivibrating core pass
+     - ``kick_growth`` is one signed sample taken at the end of the run. A core
+       that multivibrates and stops in a negative half cycle reads about -300,
+       which is below the limit of 1, so it passes ``no_latch``.
+     - high
+     - Take ``kick_growth`` as the largest magnitude of the differential pin
+       voltage over the last 1 ms, divided by the kick. Test the post script
+       with a waveform that ends in a negative half cycle.
+     - The ac bench's kick run and that post-script test, not built yet
+       (pending row ``miss:kick_growth_signed``).
+   * - R17 The regulator pulls both pins toward VSS
+     - The regulator cuts only G1, which leaves the common-mode loop to remove
+       most of G2, about 24 nA against a loop budget of 10 nA. Once the
+       regulator acts, both pins fall toward VSS.
+     - high
+     - The regulator lowers the common reference of G1 and G2 so that both
+       scale together, and the common-mode loop corrects only what remains.
+       The bias_ref block takes this fix. Its G1 and G2 outputs both mirror a
+       single PMOS diode node, ``ceiling``, which is a port, so a regulator
+       that draws current from it scales G1 and G2 together.
+     - The iref bench's ``ceiling_track`` figure. The regulator itself is not
+       built yet.
+
+Runs
+----
+
+The figures of the bias_ref rows are in the closing table of doc/bias_ref.md.

@@ -1,0 +1,54 @@
+"""Hand figures of the current reference."""
+
+import math
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+def thermal_voltage(temp_c):
+    """kT/q in volts at a temperature in degrees Celsius."""
+    kelvin = float(temp_c) + 273.15
+    if not kelvin > 0:
+        raise ValueError(f"temperature {temp_c} C is below absolute zero or not a number")
+    return BOLTZMANN * kelvin / CHARGE
+
+
+def slope_factor(current, transconductance, temp_c):
+    """Weak-inversion slope factor n = I / (gm U_T) of one operating point."""
+    for name, value in (("current", current), ("transconductance", transconductance)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be a positive number, got {value!r}")
+    return current / (transconductance * thermal_voltage(temp_c))
+
+
+def ptat_current(n, temp_c, ratio, ohms):
+    """Beta-multiplier current n U_T ln(ratio) / R."""
+    if not (math.isfinite(n) and n >= 1):
+        raise ValueError(f"slope factor {n!r} must be 1 or more")
+    if not (math.isfinite(ratio) and ratio > 1):
+        raise ValueError(f"device ratio {ratio!r} must be above 1")
+    if not (math.isfinite(ohms) and ohms > 0):
+        raise ValueError(f"resistance {ohms!r} must be positive")
+    return n * thermal_voltage(temp_c) * math.log(ratio) / ohms
+
+
+def weakest_diode(voltages, temp_c, multiple=4.0):
+    """Name and margin in volts of the diode with the least V_GS over multiple * U_T."""
+    if not voltages:
+        raise ValueError("no diode voltages given")
+    floor = multiple * thermal_voltage(temp_c)
+    margins = {}
+    for name, volts in voltages.items():
+        if not (isinstance(volts, (int, float)) and math.isfinite(volts)):
+            raise ValueError(f"diode {name}: V_GS {volts!r} is not a number")
+        margins[name] = volts - floor
+    name = min(margins, key=margins.get)
+    return name, margins[name]
+
+
+def relative_error(measured, expected):
+    """Signed error of a measured value against an expected one."""
+    if not (math.isfinite(measured) and math.isfinite(expected)) or expected == 0:
+        raise ValueError(f"cannot compare {measured!r} with {expected!r}")
+    return measured / expected - 1.0

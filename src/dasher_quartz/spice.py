@@ -1,0 +1,91 @@
+"""ngspice runs with the SG13G2 models."""
+
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import kit
+
+# Locked corners: process, temperature, supply and resistor/capacitor corner
+CORNERS = {
+    "tt": ("tt", 27.0, 1.2, "typ"),
+    "ss_cold": ("ss", -40.0, 1.08, "wcs"),
+    "ff_hot": ("ff", 85.0, 1.32, "bcs"),
+}
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or printed nothing usable."""
+
+
+def models():
+    """Folder of the kit's ngspice models and compiled devices."""
+    root = kit.pdk_root() / "libs.tech" / "ngspice"
+    for part in ("models", "osdi"):
+        if not (root / part).is_dir():
+            raise SpiceError(f"kit ngspice {part} missing under {root}")
+    return root
+
+
+def header(corner):
+    """Model and temperature lines for a locked corner."""
+    if corner not in CORNERS:
+        raise SpiceError(f"unknown corner {corner!r}")
+    process, temp, _, passive = CORNERS[corner]
+    return (
+        f".lib cornerMOSlv.lib mos_{process}\n"
+        f".lib cornerRES.lib res_{passive}\n"
+        f".lib cornerCAP.lib cap_{passive}\n"
+        f".temp {temp}\n"
+    )
+
+
+def run(deck, folder=None, timeout=300):
+    """Run a deck in batch mode and return its printed name = value pairs."""
+    root = models()
+    work = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="ngspice_"))
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Write an own start-up file, since the kit's one reads $PDK
+    (work / ".spiceinit").write_text(
+        "set ngbehavior=hsa\n"
+        "set num_threads=1\n"
+        f"setcs sourcepath = ( $sourcepath {root / 'models'} )\n"
+        f"osdi '{root / 'osdi' / 'psp103.osdi'}'\n"
+        f"osdi '{root / 'osdi' / 'r3_cmc.osdi'}'\n"
+    )
+    (work / "deck.sp").write_text(deck)
+
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True,
+            text=True, timeout=timeout, env=dict(os.environ, HOME=str(work)),
+        )
+    except FileNotFoundError as error:
+        raise SpiceError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice ran over {timeout} s") from error
+    (work / "deck.log").write_text(result.stdout + result.stderr)
+
+    # Refuse any error line, then collect the printed values
+    errors = [line for line in (result.stdout + result.stderr).splitlines()
+              if line.lower().startswith("error") or "fatal" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise SpiceError(f"ngspice failed in {work}: {errors[:3] or result.returncode}")
+    return parse(result.stdout)
+
+
+def parse(text):
+    """Collect name = value lines; a name printed twice keeps its last value."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if not values:
+        raise SpiceError("ngspice printed no values")
+    return values

@@ -1,0 +1,141 @@
+"""bias_ref schematic against hand figures."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from dasher_quartz import reference, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = ROOT / "cells" / "bias_ref.spice"
+
+# Operating point probes of the schematic
+PROBES = """
+let mn1_id = @n.x1.xmn1.nsg13_lv_nmos[ids]
+let mn2_id = @n.x1.xmn2a.nsg13_lv_nmos[ids]
+let mn2_gm = @n.x1.xmn2a.nsg13_lv_nmos[gm]
+let startup_id = @n.x1.xmsu.nsg13_lv_nmos[ids]
+let discharge_id = @n.x1.xmst.nsg13_lv_nmos[ids]
+let resistor = -1 / i(vprobe)
+let vgs_mn1 = v(x1.nbias)
+let vgs_mnf = v(ceiling)
+let vsg_mp2 = v(vdd) - v(x1.pbias)
+let vsg_mp2c = v(x1.pbias) - v(x1.pcasc)
+let vsg_mpc = v(vdd) - v(x1.g2gate)
+let vsg_mpcc = v(x1.g2gate) - v(x1.g2casc)
+print mn1_id mn2_id mn2_gm startup_id discharge_id resistor
+print vgs_mn1 vgs_mnf vsg_mp2 vsg_mp2c vsg_mpc vsg_mpcc
+"""
+
+
+def operating_point(corner, tmp_path):
+    """Run the schematic at a corner with the outputs held as in the iref bench."""
+    _, temp, vdd, _ = spice.CORNERS[corner]
+    deck = f"""* bias_ref operating point at {corner}
+{spice.header(corner)}
+{SCHEMATIC.read_text()}
+vsupply vdd 0 {vdd}
+vg1a g1a 0 {vdd - 0.4}
+vg1b g1b 0 {vdd - 0.4}
+vg2a g2a 0 0.3
+vg2b g2b 0 0.3
+vcm cm 0 {vdd / 2}
+vreg reg 0 {vdd / 2}
+vbuf buf 0 {vdd / 2}
+vptat ptat 0 {vdd - 0.4}
+x1 vdd 0 g1a g1b g2a g2b cm reg buf ptat ceiling bias_ref
+vprobe probe 0 1
+xprobe probe 0 0 rppd w=0.5u l=11000u b=0
+.control
+op
+{PROBES}
+.endc
+.end
+"""
+    print(f"running bias_ref at {corner}")
+    return spice.run(deck, tmp_path / corner)
+
+
+def test_ptat_current_matches_hand_formula(tmp_path):
+    values = operating_point("tt", tmp_path)
+
+    # Take n from the large device, the one that runs in weak inversion
+    n = reference.slope_factor(values["mn2_id"], values["mn2_gm"], 27.0)
+    hand = reference.ptat_current(n, 27.0, 8, values["resistor"])
+    error = reference.relative_error(values["mn1_id"], hand)
+    print(f"n = {n:.3f}, R1 = {values['resistor'] / 1e6:.3f} MOhm, "
+          f"hand {hand * 1e9:.2f} nA, simulated {values['mn1_id'] * 1e9:.2f} nA, error {error:+.1%}")
+    assert 1.0 < n < 2.0
+    assert abs(error) <= 0.20
+
+
+def test_mirror_diodes_keep_four_thermal_voltages_at_ff_hot(tmp_path):
+    values = operating_point("ff_hot", tmp_path)
+    diodes = {name: values[name] for name in
+              ("vgs_mn1", "vgs_mnf", "vsg_mp2", "vsg_mp2c", "vsg_mpc", "vsg_mpcc")}
+    name, margin = reference.weakest_diode(diodes, 85.0)
+    print("diode voltages at ff_hot:", {key: round(value * 1e3, 1) for key, value in diodes.items()})
+    print(f"weakest diode {name}, {margin * 1e3:+.1f} mV over 4 U_T")
+    assert margin >= 0
+
+
+def test_off_devices_leak_little_at_ff_hot(tmp_path):
+    values = operating_point("ff_hot", tmp_path)
+
+    # Start-up switch and the start node's discharge current once the loop is up
+    print(f"start-up switch {values['startup_id'] * 1e12:.1f} pA, "
+          f"start node {values['discharge_id'] * 1e12:.1f} pA")
+    assert abs(values["startup_id"]) < 100e-12
+    assert abs(values["discharge_id"]) < 500e-12
+
+
+# Hand figures
+
+def test_thermal_voltage_at_room_temperature():
+    assert reference.thermal_voltage(27.0) == pytest.approx(0.025865, rel=1e-4)
+
+
+def test_ptat_current_worked_point():
+    # n 1.3, 27 C, ratio 8, 5 MOhm gives 1.3 * 25.865 mV * 2.0794 / 5 MOhm
+    assert reference.ptat_current(1.3, 27.0, 8, 5e6) == pytest.approx(13.984e-9, rel=1e-3)
+
+
+def test_ptat_current_refuses_garbled_input():
+    for n, ratio, ohms in ((0.9, 8, 5e6), (1.3, 1, 5e6), (1.3, 8, -5e6), (float("nan"), 8, 5e6)):
+        with pytest.raises(ValueError):
+            reference.ptat_current(n, 27.0, ratio, ohms)
+
+
+def test_slope_factor_refuses_garbled_input():
+    for current, gm in ((0, 1e-7), (1e-8, -1e-7), (float("nan"), 1e-7), ("1e-8", 1e-7)):
+        with pytest.raises(ValueError):
+            reference.slope_factor(current, gm, 27.0)
+
+
+def test_weakest_diode_limit():
+    floor = 4 * reference.thermal_voltage(85.0)
+    assert reference.weakest_diode({"a": floor + 1e-4}, 85.0)[1] > 0
+    assert reference.weakest_diode({"a": floor - 1e-4}, 85.0)[1] < 0
+
+
+def test_weakest_diode_picks_least_in_both_orders():
+    assert reference.weakest_diode({"a": 0.20, "b": 0.13}, 85.0)[0] == "b"
+    assert reference.weakest_diode({"b": 0.13, "a": 0.20}, 85.0)[0] == "b"
+    assert reference.weakest_diode({"a": 0.13, "b": 0.20}, 85.0)[0] == "a"
+
+
+def test_weakest_diode_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        reference.weakest_diode({}, 85.0)
+    with pytest.raises(ValueError):
+        reference.weakest_diode({"a": float("nan")}, 85.0)
+    with pytest.raises(ValueError):
+        reference.weakest_diode({"a": "0.2"}, 85.0)
+
+
+def test_relative_error_refuses_zero_expectation():
+    with pytest.raises(ValueError):
+        reference.relative_error(1.0, 0.0)
+    assert reference.relative_error(1.1, 1.0) == pytest.approx(0.1)
+    assert math.isclose(reference.relative_error(0.9, 1.0), -0.1)

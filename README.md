@@ -1,0 +1,57 @@
+# dasher-quartz
+
+dasher-quartz is a Python library of klayout.db layout primitives and blocks for IHP SG13G2 1.2 V CMOS. Its first user is xo32k, an amplitude-regulated 32.768 kHz crystal oscillator with its nA current reference, for the always-on domain of a mixed-signal chip. The library draws every layout from source with the kit's SG13_dev PCells, and the project signs each block off on its extracted netlist at three corners.
+
+## What is built
+
+| Part | Where | State |
+| --- | --- | --- |
+| Kit layers, rules and PCell access | `src/dasher_quartz/kit.py` | built |
+| Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings | `src/dasher_quartz/primitives/` | built, see its README |
+| bias_ref, the nA current reference and bias tree | `cells/bias_ref.spice`, `src/dasher_quartz/blocks/bias_ref.py` | drawn and signed off to SIGNOFF OPEN, see `doc/bias_ref.md` |
+| Oscillator core, regulator, clock buffer, top block | | not built yet |
+
+Everything that the specification asks for and that is not built yet stands in `signoff/pending`, one row each.
+
+## Tools you need
+
+You need a chip machine with these tools on the PATH.
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | the project's sign-off command, which runs DRC, LVS, extraction and the benches |
+| KLayout 0.30 with its Python module | draws the layouts through `klayout -zz -r` |
+| ngspice 45 | runs the benches and the unit tests |
+| Magic and Netgen | extraction and LVS, called by `signoff` |
+| Python 3.11 with pytest | the unit tests |
+
+The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set to `/opt/pdk` if you don't set it yourself.
+
+## Commands
+
+From the project's root, two commands do all the work on a fresh machine.
+
+| Command | What it does |
+| --- | --- |
+| `make` | builds every layout from source into `build/gds/` and runs `signoff run signoff/xo32k.toml` |
+| `make test` | builds the layouts, runs the unit tests, and then runs the whole `signoff run` |
+
+`make unit` runs only the unit tests. `.ci/run` installs pytest, calls `make test` and prints `signoff/pending`.
+
+## Reading the verdict
+
+The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which is the state while the oscillator is being built. SIGNOFF FAIL means that a check failed that is not on the list, and CI fails with it.
+
+The specification is `signoff/xo32k.limits.toml`. It is a locked copy, and so is `signoff/pending`, from which rows are only ever dropped as their parts are met. The project's own rows for bias_ref and its bench are in `signoff/xo32k.toml`.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| `src/dasher_quartz/` | the library: kit, primitives, blocks, and the ngspice helpers |
+| `cells/` | schematics, one SPICE subcircuit a cell |
+| `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
+| `scripts/` | the KLayout script that draws a block |
+| `signoff/` | the sign-off configuration, the locked specification and the pending list |
+| `doc/` | user guides and the design review |
+| `tests/` | unit tests |

@@ -1,0 +1,95 @@
+# Layout primitives
+
+## Design
+
+Each primitive draws one part into a layout that you made with `kit.new_layout()` and returns a `Part`. The part's `cell` holds the kit PCell instances and the shapes drawn around them. Its `pins` map each terminal name to a list of Metal1 boxes in dbu, in the part cell's coordinates. Its `info` records the sizes and layout facts that the part was drawn from.
+
+Parts draw on Metal1 and below. They add no Metal2, no vias, no text and no pin labels of their own. The kit PCells inside them still carry their own marker text and Metal1 pin shapes.
+
+Every pin box follows the same rules, so you can route each one with a Metal2 stub that goes straight up to a Metal3 track.
+
+| Rule | Value |
+| --- | --- |
+| Layer | Metal1 |
+| Top edge | the top edge of the part's bounding box, with nothing of the part above it |
+| Size | at least 0.30 um by 0.30 um, which holds a 0.19 um Via1 with its enclosure |
+| Spacing | x-centres of any two pin boxes of a part at least 0.50 um apart |
+
+The transistor parts and the serpentine put the bottom-left corner of their bounding box at (0, 0). The rings are drawn in your coordinates, so you place a ring cell at the origin of the cell that holds what it encloses.
+
+## Transistors
+
+`mos(layout, kind, w, l, name=None)` draws one single-finger `nmos` or `pmos` PCell. A GatPoly neck runs up from the gate to a contact pad, and the source and drain strips run up beside it. The pins are `s`, `g` and `d`, from left to right.
+
+| Argument | Range |
+| --- | --- |
+| `kind` | `nmos` or `pmos` |
+| `w` | 0.15 um to 10 um on the 5 nm grid |
+| `l` | 0.5 um to 30 um on the 5 nm grid |
+
+When the gate is shorter than 0.62 um, the source and drain pins move outwards beyond their strips so that the three pins stay 0.50 um apart. A pmos keeps its PCell NWell, stretched up to the pin row as one rectangle.
+
+`mirror(layout, kind, w, l, units, dummies=1, name=None)` draws a row of equal `mos` units. You give `units` as a dict of one lowercase letter per device and its unit count, such as `{"a": 1, "b": 8}`. The order comes from `interleave(units)`, which mirrors half of each device's units about the row centre and puts the odd units in the middle. It gives `DbbbbabbbbD` for `{"a": 1, "b": 8}` and `DabbaD` for `{"a": 2, "b": 2}`. `pair(layout, kind, w, l, fingers=2, dummies=1, name=None)` draws devices `a` and `b` with `fingers` units each in ABBA blocks, so `fingers` must be even.
+
+| Pin | Boxes |
+| --- | --- |
+| `a.s`, `a.g`, `a.d` | one per unit of device `a`, left to right |
+| `b.s`, `b.g`, `b.d` | one per unit of device `b`, and so on for each device |
+| `dummy` | every terminal of every dummy, for you to tie to the rail |
+
+A row's `info` holds `order` (for example `DabbaD`), `units` as a list of device letter and unit Activ box from left to right, and `pitch` in dbu. The unit pitch is 1.50 um for gates up to 0.61 um long. Above that it is the gate length plus 0.89 um, or plus 0.95 um when `w` is below 0.3 um. A pmos row gets one NWell and one pSD rectangle across all units. You can also draw any order with `row(layout, kind, w, l, order)`, where `D` stands for a dummy.
+
+## Serpentine resistors
+
+`serpentine(layout, kind, squares, w=0.5, segment=40.0, name=None)` draws `rppd` or `rhigh` as straight PCell segments without bends. The segments stand side by side at a pitch of `w` plus 0.18 um (Gat.b). Metal1 straps join the heads alternately at the bottom and the top. The segment count is always even, so both free heads are at the top, and they give the pins `a` (leftmost) and `b` (rightmost).
+
+All segments have the same length, at most `segment`, on the 5 nm grid. The drawn squares match the request within 0.5 %. `info` holds `squares`, `segments`, `segment` (the body length in um) and `pitch` in dbu.
+
+| Argument | Range |
+| --- | --- |
+| `kind` | `rppd` or `rhigh` |
+| `squares` | enough for two segments of the PCell's shortest body, up to 2000 segments |
+| `w` | 0.5 um to 10 um |
+| `segment` | 1 um to 100 um |
+
+At `w` = 0.5 um the serpentines take the areas below, counted from the bounding box at 260 ohm per square for rppd and 1360 ohm per square for rhigh.
+
+| Kind | Segment | Area per MOhm |
+| --- | --- | --- |
+| rppd | 20 um | 1390 um² |
+| rppd | 40 um | 1350 um² |
+| rppd | 80 um | 1330 um² |
+| rhigh | 20 um | 265 um² |
+| rhigh | 40 um | 258 um² |
+| rhigh | 80 um | 255 um² |
+
+## Guard rings
+
+`ring_sub(layout, inner, name=None)` draws a closed P+ tie ring with pSD, a row of contacts and Metal1, to tie to VSS. `ring_nwell(layout, inner, name=None)` draws an NWell over `inner` and a closed N+ tie ring inside its edge, to tie to VDD. It draws no nBuLay. You pass `inner` as the bounding box of what the ring encloses, as a `db.Box` in dbu.
+
+| Ring | Tie Activ from `inner` | Outer edge beyond the tie Activ | Pins |
+| --- | --- | --- | --- |
+| `ring_sub` | 0.34 um (pSD.b, which also covers EXT.c, plus pSD.c1) | 0.03 um of pSD (pSD.c1) | `vss` |
+| `ring_nwell` | 0.22 um (M1.e, above Act.b) | 0.24 um of NWell (NW.e) | `vdd` |
+
+The tie Activ is 0.30 um wide. The Metal1 covers it and reaches the outer edge, so the cell's top edge is Metal1. Each ring has two pin boxes, at the top-left and top-right corners, outside the x-range of `inner`. Outside the ring you keep N+ Activ 0.31 um (NW.d) and substrate ties 0.24 um (NW.f) away from the NWell of `ring_nwell`. You can nest a `ring_nwell` in a `ring_sub` by passing the NWell ring's bounding box as `inner`.
+
+A ring ties only what lies within 20 um of it (LU.a and LU.b). For an `inner` wider than about 40 um, add more ties inside.
+
+## Checks
+
+Every check reads the drawn geometry and raises `ValueError` when it can't run, for example on an empty layer.
+
+| Check | Returns |
+| --- | --- |
+| `unit_order(part)` | the row order read from the drawn gates, sorted by x, each named by the gate pin above it |
+| `centroid_offset(part, first="a", second="b")` | the distance in dbu between the mean gate centres of two devices |
+| `count_squares(cell)` | the sum of length over width of every PolyRes body, with the length taken between its two GatPoly heads |
+| `ring_gaps(cell, layer_name)` | the stretches of the ring outline missing on a layer, empty for a closed ring |
+| `untied_sides(cell)` | the sides of a tie ring without contacts, or with tie Activ reaching more than 6 um beyond them (LU.d, LU.d1) |
+
+Both kit resistors draw their body only on PolyRes, with GatPoly in the heads, so `count_squares` works for rppd and rhigh alike. An rhigh body also carries nSD.
+
+## Special cases
+
+You get a `ValueError` for an unknown kind, a size off its range or off the 5 nm grid, an odd `fingers`, device names that are not single lowercase letters, and a cell name that the layout already has. When you give no name, each part takes a free name built from its kind and size.
