@@ -11,8 +11,8 @@ How to read the table
 ---------------------
 
 Rows R1 to R12 are the findings of the design review of the plan, and the
-architecture already carries their fixes. R13 and R14 turned up while bias_ref
-was being built. R15 to R17 come from a second reading of the plan, and their
+architecture already carries their fixes. R13, R14 and R18 to R20 turned up while
+bias_ref was being built. R15 to R17 come from a second reading of the plan, and their
 figures are hand estimates that nothing has simulated yet. Each failing case is
 told as it stood in the plan before the fix.
 
@@ -61,9 +61,11 @@ Findings
        with a driver ceiling that is flat over temperature, the loop has its own
        budget line, and the ff_hot column comes from simulation.
      - The iref bench of bias_ref at ff_hot (project rows ``bias_ref_idd``,
-       ``bias_ref_flat``, ``bias_ref_outputs`` in ``signoff/xo32k.toml``), and
-       the unit test ``tests/test_bias_ref.py`` that holds every mirror diode's
-       V_GS at 4 U_T or more and every off device's current at ff_hot.
+       ``bias_ref_flat`` and the output rows ``bias_ref_g1a`` to
+       ``bias_ref_buf`` in ``signoff/xo32k.toml``), and the unit test
+       ``tests/test_bias_ref.py`` that holds every mirror diode's V_GS at
+       4 U_T or more at ff_hot. The locked rows ``startup_current`` and
+       ``current_mismatch`` at ff_hot, not built yet.
    * - R3 The doubled-R1 row fails at ss_cold
      - At -40 C with rppd at wcs, a PTAT ceiling gives only 53.5 nA a pair. With
        R1 = 80 kOhm the crystal needs about 60 nW at 550 mV peak-to-peak, but the
@@ -111,10 +113,10 @@ Findings
      - medium
      - Make every off device a PMOS, a stacked NMOS, or a short narrow NMOS
        whose gate sits below its source, and budget leakage device by device.
-     - The iref bench of bias_ref at ff_hot (project rows ``bias_ref_idd``,
-       ``bias_ref_flat``, ``bias_ref_outputs`` in ``signoff/xo32k.toml``), and
-       the unit test ``tests/test_bias_ref.py`` that holds every mirror diode's
-       V_GS at 4 U_T or more and every off device's current at ff_hot.
+     - The unit test ``tests/test_bias_ref.py`` that holds the start-up
+       switch of bias_ref below 100 pA and the start node's discharge below
+       500 pA at ff_hot, and the iref bench's ``bias_ref_idd`` row at ff_hot.
+       The off-current tables of the analysis module, not built yet.
    * - R8 A dead oscillator crashes the steady search instead of failing it
      - With D_n shorted the oscillator never starts. Both presets decay at
        R1/(2 L1) = 2.1 1/s, so no bracket exists and the post script stops.
@@ -165,8 +167,8 @@ Findings
        28,000 um2 at a tight pitch, while the area table allows 7,000 um2 for
        all rppd resistors together.
      - medium
-     - Draw the flat branch's resistor in rhigh at about 1,360 Ohm a square,
-       which needs about 14,000 squares and 5,500 um2. Its negative temperature
+     - Draw the flat branch's resistor in rhigh at about 1,360 Ohm a square.
+       bias_ref's drawn R2 has 10,400 squares in about 3,600 um2. Its negative temperature
        coefficient also offsets the fall of V_SG with temperature. The plan's
        device list gains rhigh next to rppd.
      - The bias_ref layout and the iref bench, which holds the flat current
@@ -174,14 +176,14 @@ Findings
    * - R14 The flat branch is flat only at paired corners
      - The specification corners pair the MOS and resistor corners, ss with res
        wcs and ff with res bcs, and the flat branch is flat only along that
-       pairing. Crossed corners such as MOS ss with rhigh bcs move the flat
-       current far beyond 15 %, by about +50 % or more in a hand estimate from
-       the spreads of V_SG and sheet resistance.
+       pairing. On the bias_ref schematic, MOS ss with resistors at bcs moves
+       the flat current by +53 %, and MOS ff with resistors at wcs by -42 %.
      - medium
      - No fix in bias_ref. The corner-crossing study measures how far the
        ceiling spreads over the crossings, and the core keeps its margin at the
        worst of them.
-     - The corner-crossing study, not built yet (pending row
+     - ``scripts/bias_ref_crossings.py`` for bias_ref alone. The corner-crossing
+       study of the whole oscillator, not built yet (pending row
        ``brief:study:crossings``).
    * - R15 Nothing holds the DC voltage between XA and XB
      - The common-mode loop senses only (XA + XB)/2, and the crystal is open at
@@ -215,11 +217,39 @@ Findings
      - high
      - The regulator lowers the common reference of G1 and G2 so that both
        scale together, and the common-mode loop corrects only what remains.
-       The bias_ref block takes this fix. Its G1 and G2 outputs both mirror a
-       single PMOS diode node, ``ceiling``, which is a port, so a regulator
-       that draws current from it scales G1 and G2 together.
-     - The iref bench's ``ceiling_track`` figure. The regulator itself is not
-       built yet.
+       The bias_ref block takes this fix. Its G1 and G2 outputs both mirror
+       one NMOS diode node, ``ceiling``, which is a port, so a regulator that
+       draws current from it scales G1 and G2 together.
+     - The iref bench's ``ceiling_track`` figure, held by the project row
+       ``bias_ref_ceiling``. The regulator itself is not built yet.
+
+   * - R18 The flat band of 15 % is wider than the ff_hot budget allows
+     - The budget lets the driver pairs and generators rise by only about 5 %
+       at ff_hot. A ceiling 15 % above its tt value there would add about
+       37 nA and take the start-up total near 407 nA, over the 400 nA row.
+     - medium
+     - None in the rows, which keep the 15 % that the plan asks for. The
+       drawn bias_ref's flat current at ff_hot lies 1 % below tt, and the core
+       study must use that measured value in its ff_hot budget.
+     - The iref bench's ``iflat_na`` at ff_hot, and the locked row
+       ``startup_current`` on xo32k, not built yet.
+   * - R19 The PTAT current spreads by 2.2, not 1.4
+     - The plan says the reference moves by about 1.4 from ss_cold to ff_hot.
+       The drawn core gives 10.3 nA at ss_cold and 22.9 nA at ff_hot, a
+       factor of 2.2. The figure 1.4 holds from tt to ff_hot.
+     - low
+     - None needed, because no output of the bias tree is PTAT. Budgets that
+       take the core current must use the measured spread.
+     - The iref bench's ``iptat_na`` at the three corners.
+   * - R20 bias_ref takes half of the block's area
+     - The area table gives 7,000 um2 to all resistors. The drawn rppd alone
+       takes about 7,700 um2, and the whole of bias_ref with its channels and
+       rings takes 28,133 um2, about half of the 60,000 um2 limit.
+     - medium
+     - None yet. The core and the capacitor array must fit in the rest, and
+       the top block's floorplan may fold bias_ref's long NMOS rows.
+     - Locked row ``area`` on the drawn xo32k, not built yet, and the
+       ``bias_ref.area_um2`` figure of each sign-off run.
 
 Runs
 ----
