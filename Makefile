@@ -10,7 +10,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src -name '*.py') scripts/build_gds.py
 CONFIG := signoff/xo32k.toml
 
-.PHONY: all gds signoff unit test clean
+.PHONY: all gds latchup signoff unit test clean
 
 all: gds signoff
 
@@ -21,7 +21,13 @@ build/gds/%.gds: $(SOURCES)
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/build_gds.py -rd cell=$* -rd output=$@
 
-signoff: gds
+# Check substrate tie distance, which the kit deck checks only loosely
+latchup: gds
+	@for cell in $(CELLS); do \
+		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.latchup build/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+signoff: gds latchup
 	signoff run $(CONFIG)
 
 unit:
@@ -29,6 +35,7 @@ unit:
 
 test: gds
 	PYTHONPATH=src $(PYTHON) -m pytest -v tests
+	$(MAKE) latchup
 	signoff run $(CONFIG)
 
 clean:

@@ -1,7 +1,7 @@
 """Blocks of xo32k, each a function that draws a cell."""
 
-from .bias_ref import build as bias_ref
+from . import bias_ref
 
-BLOCKS = {"bias_ref": bias_ref}
+BLOCKS = {"bias_ref": bias_ref.build}
 
 __all__ = ["BLOCKS", "bias_ref"]

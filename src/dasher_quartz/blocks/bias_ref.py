@@ -164,7 +164,7 @@ def build(layout, name="bias_ref"):
     # Draw the PMOS group
     pmos = Row(layout.create_cell(f"{name}_pmos"))
     core = pair(layout, "pmos", 1.0, 2.0, fingers=2, name=f"{name}_core_pair")
-    pmos.add(core, line_nets(core, {k: (v[0], 1) + v[1:] for k, v in CORE_PAIR.items()}, "vdd"))
+    pmos.add(core, line_nets(core, CORE_PAIR, "vdd"))
     g2 = mirror(layout, "pmos", 0.5, 5.0, line_units(G2_LINE), name=f"{name}_g2_line")
     pmos.add(g2, line_nets(g2, G2_LINE, "vdd"))
     for device, (w, l, drain, gate, source) in PMOS_SINGLES.items():
@@ -195,17 +195,14 @@ def build(layout, name="bias_ref"):
         part = serpentine(layout, kind, squares, segment=SEGMENT, name=f"{name}_{label}")
         resistors.add(part, [(box, end_a) for box in part.pins["a"]] + [(box, end_b) for box in part.pins["b"]])
 
-    # Stack rows and channels from the bottom
+    # Stack rows and channels from the bottom, counting nets before the upper rows are placed
     first = wiring.Channel("lower")
     second = wiring.Channel("upper")
-    spine_nets = []
-
-    lower_pins = lower.place(0, 0)
     first.bottom = lower.height()
-    first.below = lower_pins
-    first.above = upper_pins = [(box, net) for box, net in _preview(upper)]
-    second.below = [(box, net) for box, net in _preview(middle)]
-    second.above = [(box, net) for box, net in _preview(resistors)]
+    first.below = lower.place(0, 0)
+    first.above = _preview(upper)
+    second.below = _preview(middle)
+    second.above = _preview(resistors)
 
     # Find the nets that both channels carry
     first_nets = {net for _, net in first.below + first.above}
@@ -271,11 +268,8 @@ class _Group:
 
 
 def _preview(row):
-    """Pins of a row as if placed at the origin, to count its nets."""
-    pins = []
-    for part, entries, _ in row.entries:
-        pins += entries
-    return pins
+    """Pins of a row before placement, to count its nets."""
+    return [pin for _, entries, _ in row.entries for pin in entries]
 
 
 def _label_x(lane, net):

@@ -12,7 +12,7 @@ from .. import kit
 
 LIMIT = kit.rule("LU.b")
 
-# Reach polygons fall short of the true circle by at most this, in dbu
+# Sagitta of the disk polygon's edges, in dbu
 SAGITTA = 0.5
 
 
@@ -81,7 +81,7 @@ def nplus_and_ties(cell):
 
 
 def disk(radius):
-    """A polygon inside the circle of this radius in dbu, short of it by at most SAGITTA."""
+    """A polygon inside the circle of this radius in dbu, at most about 2 dbu short of it."""
     if radius <= 2:
         return db.Polygon([db.Point(radius, 0), db.Point(0, radius), db.Point(-radius, 0), db.Point(0, -radius)])
 
@@ -133,10 +133,12 @@ def substrate_tie_distance(layout_or_path, top_cell_name, limit_um=LIMIT, *, rep
     N+ Activ in PWell is Activ outside NWell and outside pSD, channel included.
     A substrate tie is Activ under pSD, outside NWell, with Cont on it.
     Returns the violations, worst first, and a summary.
+    Distances come out at most 3 nm above the true ones, never below.
     Raises when the check can't run.
     """
     say = report or (lambda text: None)
-    if isinstance(limit_um, bool) or not isinstance(limit_um, (int, float)) or not math.isfinite(limit_um) or limit_um <= 0:
+    number = isinstance(limit_um, (int, float)) and not isinstance(limit_um, bool)
+    if not number or not math.isfinite(limit_um) or limit_um <= 0:
         raise ValueError(f"the limit must be a positive number of um, not {limit_um!r}")
 
     # Find the cell
@@ -159,10 +161,9 @@ def substrate_tie_distance(layout_or_path, top_cell_name, limit_um=LIMIT, *, rep
 
     # Cover N+ by the tie reach at the limit
     uncovered = nplus - reach(ties, limit)
-    passed = uncovered.is_empty()
 
     # Bisect the worst distance on the side of the limit that the cover gave
-    if passed:
+    if uncovered.is_empty():
         worst, spot = bisect(nplus, ties, 0, limit)
     else:
         span = (nplus + ties).bbox()

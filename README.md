@@ -9,6 +9,7 @@ dasher-quartz is a Python library of klayout.db layout primitives and blocks for
 | Kit layers, rules and PCell access | `src/dasher_quartz/kit.py` | built |
 | Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings | `src/dasher_quartz/primitives/` | built, see its README |
 | bias_ref, the nA current reference and bias tree | `cells/bias_ref.spice`, `src/dasher_quartz/blocks/bias_ref.py` | drawn and signed off to SIGNOFF OPEN, see `doc/bias_ref.md` |
+| Substrate tie distance check, LU.b | `src/dasher_quartz/checks/latchup.py` | built, run by `make latchup` on every block |
 | Oscillator core, regulator, clock buffer, top block | | not built yet |
 
 Everything that the specification asks for and that is not built yet stands in `signoff/pending`, one row each.
@@ -34,9 +35,9 @@ From the project's root, two commands do all the work on a fresh machine.
 | Command | What it does |
 | --- | --- |
 | `make` | builds every layout from source into `build/gds/` and runs `signoff run signoff/xo32k.toml` |
-| `make test` | builds the layouts, runs the unit tests, and then runs the whole `signoff run` |
+| `make test` | builds the layouts, runs the unit tests and the LU.b check, and then runs the whole `signoff run` |
 
-`make unit` runs only the unit tests. `.ci/run` installs pytest, calls `make test` and prints `signoff/pending`.
+`make unit` runs only the unit tests, and `make latchup` only the LU.b check. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. `.ci/run` installs pytest, calls `make test` and prints `signoff/pending`.
 
 ## Reading the verdict
 
