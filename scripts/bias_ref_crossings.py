@@ -6,7 +6,7 @@ from pathlib import Path
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root / "src"))
 
-from dasher_quartz import spice
+from dasher_quartz import reference, spice
 
 # Crossings: MOS corner, resistor corner, temperature, supply
 CASES = [
@@ -26,17 +26,7 @@ def deck(process, resistor, temp, vdd):
 .lib cornerRES.lib res_{resistor}
 .temp {temp}
 {(root / "cells" / "bias_ref.spice").read_text()}
-vsupply vdd 0 {vdd}
-vg1a g1a 0 {vdd - 0.4}
-vg1b g1b 0 {vdd - 0.4}
-vg2a g2a 0 0.3
-vg2b g2b 0 0.3
-vcm cm 0 {vdd / 2}
-vreg reg 0 {vdd / 2}
-vbuf buf 0 {vdd / 2}
-vptat ptat 0 {vdd - 0.4}
-x1 vdd 0 g1a g1b g2a g2b cm reg buf ptat ceiling bias_ref
-.control
+{reference.bench_loads(vdd)}.control
 op
 let flat_na = -i(vg1a) * 1e9
 let own_na = (-i(vsupply) - i(vg2a) - i(vg2b)) * 1e9

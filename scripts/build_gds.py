@@ -16,7 +16,6 @@ if name not in BLOCKS:
     raise SystemExit(f"no block named {name!r}; blocks are {sorted(BLOCKS)}")
 
 print(f"drawing {name}")
-kit.load_library()
 layout = kit.new_layout(kit.KIT)
 top = BLOCKS[name](layout)
 

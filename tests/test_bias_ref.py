@@ -29,23 +29,26 @@ print vgs_mn1 vgs_mnf vsg_mp2 vsg_mp2c vsg_mpc vsg_mpcc
 """
 
 
-def operating_point(corner, tmp_path):
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory):
+    """Operating points of the schematic, one run a corner, shared by the tests."""
+    folder = tmp_path_factory.mktemp("bias_ref")
+    found = {}
+
+    def at(corner):
+        if corner not in found:
+            found[corner] = simulate(corner, folder)
+        return found[corner]
+    return at
+
+
+def simulate(corner, folder):
     """Run the schematic at a corner with the outputs held as in the iref bench."""
-    _, temp, vdd, _ = spice.CORNERS[corner]
+    _, _, vdd, _ = spice.CORNERS[corner]
     deck = f"""* bias_ref operating point at {corner}
 {spice.header(corner)}
 {SCHEMATIC.read_text()}
-vsupply vdd 0 {vdd}
-vg1a g1a 0 {vdd - 0.4}
-vg1b g1b 0 {vdd - 0.4}
-vg2a g2a 0 0.3
-vg2b g2b 0 0.3
-vcm cm 0 {vdd / 2}
-vreg reg 0 {vdd / 2}
-vbuf buf 0 {vdd / 2}
-vptat ptat 0 {vdd - 0.4}
-x1 vdd 0 g1a g1b g2a g2b cm reg buf ptat ceiling bias_ref
-vprobe probe 0 1
+{reference.bench_loads(vdd)}vprobe probe 0 1
 xprobe probe 0 0 rppd w=0.5u l=11000u b=0
 .control
 op
@@ -54,11 +57,11 @@ op
 .end
 """
     print(f"running bias_ref at {corner}")
-    return spice.run(deck, tmp_path / corner)
+    return spice.run(deck, folder / corner)
 
 
-def test_ptat_current_matches_hand_formula(tmp_path):
-    values = operating_point("tt", tmp_path)
+def test_ptat_current_matches_hand_formula(operating_point):
+    values = operating_point("tt")
 
     # Take n from the large device, the one that runs in weak inversion
     n = reference.slope_factor(values["mn2_id"], values["mn2_gm"], 27.0)
@@ -70,8 +73,8 @@ def test_ptat_current_matches_hand_formula(tmp_path):
     assert abs(error) <= 0.20
 
 
-def test_mirror_diodes_keep_four_thermal_voltages_at_ff_hot(tmp_path):
-    values = operating_point("ff_hot", tmp_path)
+def test_mirror_diodes_keep_four_thermal_voltages_at_ff_hot(operating_point):
+    values = operating_point("ff_hot")
     diodes = {name: values[name] for name in
               ("vgs_mn1", "vgs_mnf", "vsg_mp2", "vsg_mp2c", "vsg_mpc", "vsg_mpcc")}
     name, margin = reference.weakest_diode(diodes, 85.0)
@@ -80,8 +83,8 @@ def test_mirror_diodes_keep_four_thermal_voltages_at_ff_hot(tmp_path):
     assert margin >= 0
 
 
-def test_off_devices_leak_little_at_ff_hot(tmp_path):
-    values = operating_point("ff_hot", tmp_path)
+def test_off_devices_leak_little_at_ff_hot(operating_point):
+    values = operating_point("ff_hot")
 
     # Start-up switch and the start node's discharge current once the loop is up
     print(f"start-up switch {values['startup_id'] * 1e12:.1f} pA, "

@@ -1,5 +1,7 @@
 """bias_ref layout: ports, rings and unit order."""
 
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -22,6 +24,12 @@ def child(layout, top, name):
     found = [inst for inst in top.each_inst() if inst.cell.name == name]
     assert len(found) == 1, f"{name} placed {len(found)} times"
     return found[0]
+
+
+def test_ports_match_the_schematic():
+    schematic = (Path(__file__).resolve().parents[1] / "cells" / "bias_ref.spice").read_text()
+    line = next(line for line in schematic.splitlines() if line.startswith(".subckt bias_ref"))
+    assert tuple(line.split()[2:]) == bias_ref.PORTS
 
 
 def test_every_port_is_labelled_once_on_metal(drawn):

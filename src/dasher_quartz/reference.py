@@ -6,6 +6,18 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 
+def bench_loads(vdd, name="x1"):
+    """Sources that hold bias_ref's outputs at the levels of the iref bench, and the instance."""
+    sink, source, middle = vdd - 0.4, 0.3, vdd / 2
+    return (
+        f"vsupply vdd 0 {vdd}\n"
+        f"vg1a g1a 0 {sink}\nvg1b g1b 0 {sink}\nvptat ptat 0 {sink}\n"
+        f"vg2a g2a 0 {source}\nvg2b g2b 0 {source}\n"
+        f"vcm cm 0 {middle}\nvreg reg 0 {middle}\nvbuf buf 0 {middle}\n"
+        f"{name} vdd 0 g1a g1b g2a g2b cm reg buf ptat ceiling bias_ref\n"
+    )
+
+
 def thermal_voltage(temp_c):
     """kT/q in volts at a temperature in degrees Celsius."""
     kelvin = float(temp_c) + 273.15
