@@ -13,9 +13,10 @@ How to read the table
 Rows R1 to R12 are the findings of the design review of the plan, and the
 architecture already carries their fixes. R13, R14 and R18 to R20 turned up
 while bias_ref was being built, and R21 and R22 in probes of its schematic
-afterwards. R15 to R17 come from a second reading of the plan, and their figures
-are hand estimates that nothing has simulated yet. Each failing case is told as
-it stood before the fix, and R21 and R22 have no fix yet.
+afterwards. R23 comes from the nodal model of the analysis module. R15 to R17
+come from a second reading of the plan, and their figures are hand estimates
+that nothing has simulated yet. Each failing case is told as it stood before the
+fix, and R21 to R23 have no fix yet.
 
 A finding is high when a binding row fails at a specification corner, when the
 core stops working, or when the check that guards a row passes a broken circuit.
@@ -280,6 +281,20 @@ Findings
        expected failure, with the pending row
        ``miss:bias_ref_flat_loop_rings``. ``scripts/bias_ref_flat_step.py``
        prints the table at the three corners.
+   * - R23 The starting point has less negative resistance than planned
+     - The nodal model of the analysis module, fed with kit operating
+       points of the plan's NMOS driver and clamp units and a placeholder
+       PMOS driver at 80, 52 and 116 nA a pair, reads -Re(Z_i) of 227 kOhm
+       at tt, 215 kOhm at ss_cold and 236 kOhm at ff_hot with N = 12 and
+       Cc = 0.5 pF. The plan's transistor sketch gave 333, 284 and
+       355 kOhm. The margin on the 200 kOhm of rneg_startup is 7 % at
+       ss_cold in the model, before mismatch.
+     - low
+     - None in the plan yet. The core study sizes N, Cc and the drivers on
+       the schematic and settles which figure holds.
+     - ``scripts/core_operating_point.py`` prints the table, and
+       doc/analysis.md carries it. Locked row rneg_startup once the ac
+       bench exists.
 
 Runs
 ----

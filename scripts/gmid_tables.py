@@ -1,0 +1,162 @@
+# gm/ID tables of the SG13G2 low-voltage MOS
+
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+root = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(root / "src"))
+
+from dasher_quartz import spice
+from dasher_quartz.analysis import gmid
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+LENGTHS = (0.13, 0.5, 1.0, 2.0, 5.0, 10.0)
+WIDTH = 1.0
+STEP = 0.02
+OUTPUT = gmid.TABLES / f"{gmid.KIT}.csv"
+
+# Operating-point values per device
+QUANTITIES = ("gm", "gds", "cgg")
+
+
+def instances(corner):
+    """Swept and off instances of a corner: name, device, length, kind and drain source."""
+    rows = []
+    for index, length in enumerate(LENGTHS):
+        for device in DEVICES:
+            letter = device[-4]
+            rows.append((f"x{letter}s{index}", device, length, "sweep", f"v{letter}s{index}"))
+            rows.append((f"x{letter}o{index}", device, length, "off", f"v{letter}o{index}"))
+    return rows
+
+
+def deck(corner):
+    """One dc sweep of the shared gate over all devices of a corner."""
+    _, _, supply, _ = spice.CORNERS[corner]
+    steps = round(supply / STEP)
+    lines = [f"* gm/ID sweep at {corner}", spice.header(corner),
+             f"vdd vdd 0 {supply}", "vg g 0 0", "ep gp 0 vdd g 1"]
+
+    # Hold swept drains at half the supply and off drains across the full supply
+    for name, device, length, kind, source in instances(corner):
+        drain = f"d{name[1:]}"
+        if device.endswith("nmos"):
+            gate, rail = ("g", "0") if kind == "sweep" else ("0", "0")
+            level = supply / 2 if kind == "sweep" else supply
+        else:
+            gate, rail = ("gp", "vdd") if kind == "sweep" else ("vdd", "vdd")
+            level = supply / 2 if kind == "sweep" else 0
+        lines.append(f"{name} {drain} {gate} {rail} {rail} {device} w={WIDTH}u l={length}u ng=1")
+        lines.append(f"{source} {drain} 0 {level}")
+
+    vectors = []
+    for name, device, _, _, source in instances(corner):
+        vectors.append(f"i({source})")
+        vectors += [f"@n.{name}.n{device}[{quantity}]" for quantity in QUANTITIES]
+    lines += [".control", "save v(g) " + " ".join(vectors),
+              f"dc vg 0 {supply} {supply / steps}",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata sweep.txt " + " ".join(vectors),
+              "let points = length(v(g))", "print points", ".endc", ".end", ""]
+    return "\n".join(lines), steps
+
+
+def simulate(corner, folder):
+    """Table rows of one corner, read back from the sweep's data file."""
+    _, _, supply, _ = spice.CORNERS[corner]
+    text, steps = deck(corner)
+    values = spice.run(text, folder)
+    data = [[float(field) for field in line.split()]
+            for line in (folder / "sweep.txt").read_text().splitlines()[1:] if line.strip()]
+
+    # Check the sweep ran its exact step count up to the supply
+    if values["points"] != steps + 1 or len(data) != steps + 1:
+        raise SystemExit(f"{corner}: sweep gave {len(data)} points, expected {steps + 1}")
+    if abs(data[-1][0] - supply) > 1e-9:
+        raise SystemExit(f"{corner}: sweep ended at {data[-1][0]} V, not at {supply} V")
+
+    rows = []
+    for index, (name, device, length, kind, source) in enumerate(instances(corner)):
+        column = 1 + index * (1 + len(QUANTITIES))
+        points = data if kind == "sweep" else data[:1]
+        for point in points:
+            # Read the NMOS drain current from its negative source current, the PMOS one as it is
+            current = -point[column] if device.endswith("nmos") else point[column]
+            if not current > 0:
+                raise SystemExit(f"{corner}: {name} drain current {current!r} has the wrong sign")
+            gm, gds, cgg = (abs(value) for value in point[column + 1:column + 1 + len(QUANTITIES)])
+            vgs = point[0] if kind == "sweep" else 0.0
+            vds = supply / 2 if kind == "sweep" else supply
+            density = current / WIDTH
+            rows.append((kind, device, corner, length, vds, vgs, density, gm / WIDTH,
+                         gm / current, gds / WIDTH, cgg / WIDTH))
+    return rows
+
+
+def ngspice_version():
+    result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    for word in result.stdout.split():
+        if word.startswith("ngspice-"):
+            return word
+    return "ngspice"
+
+
+def release():
+    """The kit's latest change-log heading."""
+    changelog = spice.models().parents[1] / "CHANGELOG.md"
+    for line in changelog.read_text().splitlines():
+        if line.startswith("## "):
+            return "change log " + line[3:].replace("[", "").replace("]", "").strip()
+    return "change log not found"
+
+
+def header(version):
+    conditions = ", ".join(f"{corner} at {temp:g} C and {supply:g} V (mos_{process})"
+                           for corner, (process, temp, supply, _) in spice.CORNERS.items())
+    release_note = release()
+    return [
+        "# gm/ID table of the IHP SG13G2 low-voltage MOS, generated by scripts/gmid_tables.py. Do not edit by hand.",
+        f"# Models from the kit's libs.tech/ngspice (cornerMOSlv.lib with psp103.osdi, {release_note}), run with {version}.",
+        f"# Corners are {conditions}.",
+        f"# Devices sg13_lv_nmos and sg13_lv_pmos with W = {WIDTH:g} um, ng = 1, bulk at source,"
+        f" at L = {', '.join(f'{length:g}' for length in LENGTHS)} um.",
+        f"# Sweep rows run |VGS| from 0 to the corner's supply in {STEP * 1000:g} mV steps at |VDS| = supply / 2.",
+        "# The off row of each device, corner and L is the point at VGS = 0 and |VDS| = supply,"
+        " and its id_a_per_um is the off-current.",
+        "# id_a_per_um is the drain terminal current per um of width. gm_s, gds_s and cgg_f are operating-point values.",
+        "# PMOS values are magnitudes, with the source at the supply.",
+    ]
+
+
+def main():
+    start = time.time()
+    version = ngspice_version()
+    rows = []
+    with tempfile.TemporaryDirectory(prefix="gmid_") as work:
+        for corner in spice.CORNERS:
+            began = time.time()
+            corner_rows = simulate(corner, Path(work) / corner)
+            rows += corner_rows
+            print(f"{corner}: {len(corner_rows)} rows in {time.time() - began:.1f} s")
+            for kind, device, _, length, _, _, density, *_ in corner_rows:
+                if kind == "off":
+                    print(f"  {device} L = {length:g} um off-current {density * 1e9:.4g} nA per um")
+
+    # Write the rows with five significant digits
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    lines = header(version) + [",".join(gmid.COLUMNS)]
+    for kind, device, corner, *numbers in rows:
+        lines.append(",".join([kind, device, corner] + [f"{value:.5g}" for value in numbers]))
+    OUTPUT.write_text("\n".join(lines) + "\n")
+
+    # Read the file back as the library does
+    table = gmid.read_table(OUTPUT)
+    print(f"wrote {len(rows)} rows, {len(table.curves)} sweeps, to {OUTPUT.relative_to(root)} "
+          f"in {time.time() - start:.1f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Hand analysis and kit tables that predict the benches."""

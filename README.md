@@ -10,6 +10,7 @@ dasher-quartz is a Python library of klayout.db layout primitives and blocks for
 | Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings | `src/dasher_quartz/primitives/` | built, see its README |
 | bias_ref, the nA current reference and bias tree | `cells/bias_ref.spice`, `src/dasher_quartz/blocks/bias_ref.py` | drawn and signed off to SIGNOFF OPEN, see `doc/bias_ref.md` |
 | Substrate tie distance check, LU.b | `src/dasher_quartz/checks/latchup.py` | built, run by `make latchup` on every block |
+| Pierce and symmetric-driver analysis, nodal core model, gm/ID tables and sizing | `src/dasher_quartz/analysis/` | built, see `doc/analysis.md` |
 | Oscillator core, regulator, clock buffer, top block | | not built yet |
 
 Everything that the specification asks for and that is not built yet stands in `signoff/pending`, one row each.
@@ -24,7 +25,7 @@ You need a chip machine with these tools on the PATH.
 | KLayout 0.30 with its Python module | draws the layouts through `klayout -zz -r` |
 | ngspice 45 | runs the benches and the unit tests |
 | Magic and Netgen | extraction and LVS, called by `signoff` |
-| Python 3.11 with pytest | the unit tests |
+| Python 3.11 with pytest and NumPy | the unit tests and the analysis module |
 
 The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set to `/opt/pdk` if you don't set it yourself.
 
@@ -37,7 +38,7 @@ From the project's root, two commands do all the work on a fresh machine.
 | `make` | builds every layout from source into `build/gds/` and runs `signoff run signoff/xo32k.toml` |
 | `make test` | builds the layouts, runs the unit tests and the LU.b check, and then runs the whole `signoff run` |
 
-`make unit` runs only the unit tests, and `make latchup` only the LU.b check. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. `.ci/run` installs pytest, calls `make test` and prints `signoff/pending`.
+`make unit` runs only the unit tests, and `make latchup` only the LU.b check. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. `.ci/run` installs pytest and NumPy, calls `make test` and prints `signoff/pending`.
 
 ## Reading the verdict
 
@@ -52,7 +53,7 @@ The specification is `signoff/xo32k.limits.toml`. It is a locked copy, and so is
 | `src/dasher_quartz/` | the library: kit, primitives, blocks, and the ngspice helpers |
 | `cells/` | schematics, one SPICE subcircuit a cell |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
-| `scripts/` | the KLayout script that draws a block, and studies of bias_ref that run outside CI |
+| `scripts/` | the KLayout script that draws a block, the gm/ID table generator, and studies that run outside CI |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `doc/` | user guides and the design review |
 | `tests/` | unit tests |
