@@ -142,28 +142,20 @@ def test_table_row_matches_a_fresh_op(tt_run):
             assert table[name] == pytest.approx(fresh[name], rel=1e-3)
 
 
-def test_gm_matches_a_gate_step(tt_run):
+@pytest.mark.parametrize("quantity, terminal, step, tolerance", [
+    ("gm", "g", GATE_STEP, 0.02),
+    ("gds", "d", DRAIN_STEP, 0.03),
+])
+def test_conductance_matches_a_voltage_step(tt_run, quantity, terminal, step, tolerance):
     values, _, _ = tt_run
     for letter, (device, length, vgs) in POINTS.items():
-        low = drain_current(device, values[f"{letter}gl_i"])
-        high = drain_current(device, values[f"{letter}gh_i"])
-        slope = (high - low) / (2 * GATE_STEP)
-        table = row(device, length, "tt", vgs)["gm"]
-        print(f"{device} L = {length:g} um |VGS| = {vgs} V gm: table {table:.5g} S, "
-              f"dID/dVGS over +/-{GATE_STEP * 1e3:g} mV {slope:.5g} S")
-        assert table == pytest.approx(slope, rel=0.02)
-
-
-def test_gds_matches_a_drain_step(tt_run):
-    values, _, _ = tt_run
-    for letter, (device, length, vgs) in POINTS.items():
-        low = drain_current(device, values[f"{letter}dl_i"])
-        high = drain_current(device, values[f"{letter}dh_i"])
-        slope = (high - low) / (2 * DRAIN_STEP)
-        table = row(device, length, "tt", vgs)["gds"]
-        print(f"{device} L = {length:g} um |VGS| = {vgs} V gds: table {table:.5g} S, "
-              f"dID/dVDS over +/-{DRAIN_STEP * 1e3:g} mV {slope:.5g} S")
-        assert table == pytest.approx(slope, rel=0.03)
+        low = drain_current(device, values[f"{letter}{terminal}l_i"])
+        high = drain_current(device, values[f"{letter}{terminal}h_i"])
+        slope = (high - low) / (2 * step)
+        table = row(device, length, "tt", vgs)[quantity]
+        print(f"{device} L = {length:g} um |VGS| = {vgs} V {quantity}: table {table:.5g} S, "
+              f"slope over +/-{step * 1e3:g} mV at the {'gate' if terminal == 'g' else 'drain'} {slope:.5g} S")
+        assert table == pytest.approx(slope, rel=tolerance)
 
 
 def gm_at(sweep, column, device, current):
