@@ -1,7 +1,8 @@
 """Plot of negative resistance against transconductance."""
 
-import math
+import dataclasses
 import sys
+import tempfile
 from pathlib import Path
 
 import matplotlib
@@ -11,13 +12,9 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 from dasher_quartz.analysis import nodal, pierce, symmetric  # noqa: E402
+from core_operating_point import OMEGA_32K, operating_core  # noqa: E402
 
 OUTPUT = Path(__file__).resolve().parents[1] / "doc" / "analysis_rneg.png"
-OMEGA_32K = 2 * math.pi * 32768
-
-# Starting point of the core at 80 nA a pair, from the tt run of scripts/core_operating_point.py
-START = dict(gm_p=2.464e-6, gm_n=1.952e-6, ratio=12, coupling=0.5e-12, gate_p=0.065e-12,
-             gate_n=0.353e-12, pin=0.5e-12, output=17.3e-9)
 
 
 def sweep(low, high, points=200):
@@ -32,14 +29,20 @@ def main():
     inverter = sweep(1e-6, 300e-6)
     example = [-pierce.solve(gm, 0.5e-6, 40e-12, 35e-12, 10e-12, 2e5).ri for gm in inverter]
 
+    # Take the starting point from the tt operating point
+    print("running the tt operating point of the core")
+    with tempfile.TemporaryDirectory(prefix="plot_op_") as folder:
+        start_core, _ = operating_core("tt", folder)
+    start_gm = start_core.gm_p + start_core.gm_n
+
     # Sweep the planned core over the pair's gm, output conductance scaled with it
     print("sweeping the planned core")
     pair = sweep(0.5e-6, 40e-6)
     core = []
     latched = []
     for gm in pair:
-        scale = gm / (START["gm_p"] + START["gm_n"])
-        model = nodal.Core(**dict(START, gm_p=gm / 2, gm_n=gm / 2, output=START["output"] * scale))
+        model = dataclasses.replace(start_core, gm_p=gm / 2, gm_n=gm / 2,
+                                    output=start_core.output * gm / start_gm)
         core.append(-nodal.impedance(model, OMEGA_32K).real)
         latched.append(bool(nodal.unstable(model)))
     if any(latched):
@@ -47,7 +50,7 @@ def main():
 
     # Mark the two worked points
     worked = -pierce.solve(30e-6, 0.5e-6, 40e-12, 35e-12, 10e-12, 2e5).ri
-    start = -nodal.impedance(nodal.Core(**START), OMEGA_32K).real
+    start = -nodal.impedance(start_core, OMEGA_32K).real
     ceiling = symmetric.ceiling(0.0, 10e-12, OMEGA_32K)
     print(f"worked example {worked / 1e3:.1f} kOhm, starting point {start / 1e3:.1f} kOhm, "
           f"ceiling {ceiling / 1e3:.1f} kOhm")
@@ -61,7 +64,7 @@ def main():
     axes.axhline(ceiling / 1e3, color="grey", linestyle="--", label="ceiling for B >= 0, 32.768 kHz")
     axes.axhline(200, color="red", linestyle=":", label="rneg_startup minimum, 200 kOhm")
     axes.plot([30], [worked / 1e3], "o", color="C0")
-    axes.plot([(START["gm_p"] + START["gm_n"]) * 1e6], [start / 1e3], "o", color="C1")
+    axes.plot([start_gm * 1e6], [start / 1e3], "o", color="C1")
     axes.set_xlabel("transconductance at the driving pin, uS")
     axes.set_ylabel("-Re(Z_i), kOhm")
     axes.set_ylim(0, 400)

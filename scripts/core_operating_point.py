@@ -68,6 +68,15 @@ print vsgp
 """
 
 
+def operating_core(corner, folder):
+    """Nodal model of the core built from the corner's operating point, with the raw values."""
+    values = spice.run(deck(corner), Path(folder) / corner)
+    core = nodal.Core(gm_p=values["gmp"], gm_n=values["gmn"], ratio=RATIO, coupling=COUPLING,
+                      gate_p=abs(values["gatep"]), gate_n=abs(values["gaten"]), pin=PIN,
+                      output=values["output"])
+    return core, values
+
+
 def main():
     print("| Corner | Pair current, nA | NMOS, PMOS driver current, nA | gm_n, gm_p, uS | "
           "C_gate_n, C_gate_p, pF | g_out, nS | -Re(Z_i), kOhm | least stable mode, 1/s |")
@@ -75,12 +84,7 @@ def main():
     with tempfile.TemporaryDirectory(prefix="core_op_") as folder:
         for corner in PAIR:
             print(f"running {corner}", file=sys.stderr)
-            values = spice.run(deck(corner), Path(folder) / corner)
-
-            # Build the model from the operating point
-            core = nodal.Core(gm_p=values["gmp"], gm_n=values["gmn"], ratio=RATIO, coupling=COUPLING,
-                              gate_p=abs(values["gatep"]), gate_n=abs(values["gaten"]), pin=PIN,
-                              output=values["output"])
+            core, values = operating_core(corner, folder)
             impedance = nodal.impedance(core, OMEGA_32K)
             least = nodal.modes(core)[0]
             print(f"| {corner} | {PAIR[corner] * 1e9:.0f} | {abs(values['idn']) * 1e9:.1f}, "

@@ -18,7 +18,7 @@ def test_each_range_holds_its_edges_and_refuses_just_past_them(quantity):
         print(f"{quantity} {value!r}: {error.value}")
 
 
-@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf"), None, "1p", [1]])
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -float("inf"), None, "1p", [1], True])
 def test_non_numbers_are_refused(value):
     with pytest.raises(inputs.AnalysisError):
         inputs.check("value", value, "capacitance")

@@ -5,7 +5,7 @@ import math
 import pytest
 
 from dasher_quartz import spice
-from dasher_quartz.analysis import gmid
+from dasher_quartz.analysis import gmid, inputs
 
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 
@@ -357,6 +357,13 @@ def test_refuses_a_garbled_table(tmp_path, change, message):
     with pytest.raises(gmid.GmIdError, match=message) as error:
         gmid.read_table(path)
     print(f"{change}: {error.value}")
+
+
+def test_sizing_limits_are_the_analysis_ranges():
+    assert gmid.GM_LIMIT == inputs.RANGES["conductance"][1]
+    assert gmid.CURRENT_LIMIT == inputs.RANGES["current"][1]
+    with pytest.raises(inputs.AnalysisError):
+        gmid.size(NMOS, 20e-6, 2e-3, 0.5, "tt")
 
 
 def test_unknown_kit_is_refused():

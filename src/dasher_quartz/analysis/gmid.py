@@ -7,6 +7,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import spice
+from .inputs import RANGES, AnalysisError
 
 KIT = "ihp-sg13g2"
 TABLES = Path(__file__).resolve().parent / "tables"
@@ -17,14 +18,14 @@ NUMBERS = COLUMNS[3:]
 KINDS = ("sweep", "off")
 
 # Input limits, past which a unit is taken to be wrong
-GM_LIMIT = 1e-2
-CURRENT_LIMIT = 1e-3
+GM_LIMIT = RANGES["conductance"][1]
+CURRENT_LIMIT = RANGES["current"][1]
 MIN_WIDTH = 0.15
 MAX_WIDTH = 1e4
 LENGTH_MATCH = 1e-6
 
 
-class GmIdError(ValueError):
+class GmIdError(AnalysisError):
     """A gm/ID table, sizing target or budget item that cannot be used."""
 
 

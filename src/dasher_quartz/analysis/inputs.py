@@ -33,6 +33,8 @@ def check(name, value, quantity, positive=False):
     """
     low, high, unit = RANGES[quantity]
     suffix = f" {unit}" if unit else ""
+    if isinstance(value, bool):
+        raise AnalysisError(f"{name} {value!r} is not a number")
     try:
         number = float(value)
     except (TypeError, ValueError) as error:
