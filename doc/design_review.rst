@@ -99,8 +99,10 @@ Findings
      - medium
      - Use ``method=trap`` with the same fixed maximum step of T/1000 or less at
        every supply.
-     - The ring-down test of the passive xtal_32k (R1 within 1 %) and the pull
-       run repeated at half the step (within 0.5 ppm), not built yet.
+     - ``test_ring_down_with_trap_returns_r1`` in ``tests/test_crystal.py``:
+       trap at T/1000 over 300 cycles reads R1 as 39.9996 kOhm (-0.001 %).
+       Gear at T/200 reads 70.0 kOhm, shown in ``doc/crystal.md``. The pull run
+       repeated at half the step (within 0.5 ppm), not built yet.
    * - R6 The self-biased PMOS driver leaves saturation
      - With its gate tied to its drain, a pin rests one V_SG below VDD, at
        0.95 V at tt and 1.08 V at ff_hot. A 275 mV peak then lifts the pin above
@@ -152,8 +154,9 @@ Findings
      - An L1 of 9,436.7 H puts the series resonance at 32,767.25 Hz.
      - low
      - Use L1 = 9,436.27 H, and 94.3627 H in the lowered-Q copy.
-     - The crystal test that xtal_32k resonates within 1 ppm of 32.768 kHz, not
-       built yet.
+     - ``tests/test_crystal.py``: xtal_32k resonates 0.031 ppm above
+       32.768 kHz, and ``test_old_inductance_of_the_review_fails`` reads the
+       old L1 22.75 ppm low and fails it.
    * - R12 The coupling capacitors were undercounted in the area
      - A common-centroid 4 x 4 array of 0.25 pF units with a dummy ring and
        wide-metal spacing takes about 7,800 um2, not the 3,000 um2 first

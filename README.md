@@ -11,6 +11,7 @@ dasher-quartz is a Python library of klayout.db layout primitives and blocks for
 | bias_ref, the nA current reference and bias tree | `cells/bias_ref.spice`, `src/dasher_quartz/blocks/bias_ref.py` | drawn and signed off to SIGNOFF OPEN, see `doc/bias_ref.md` |
 | Substrate tie distance check, LU.b | `src/dasher_quartz/checks/latchup.py` | built, run by `make latchup` on every block |
 | Pierce and symmetric-driver analysis, nodal core model, gm/ID tables and sizing | `src/dasher_quartz/analysis/` | built, see `doc/analysis.md` |
+| Crystal models for the benches, with their measurement | `models/xtal.spice`, `src/dasher_quartz/crystal.py` | built, see `doc/crystal.md` |
 | Oscillator core, regulator, clock buffer, top block | | not built yet |
 
 Everything that the specification asks for and that is not built yet stands in `signoff/pending`, one row each.
@@ -52,8 +53,9 @@ The specification is `signoff/xo32k.limits.toml`. It is a locked copy, and so is
 | --- | --- |
 | `src/dasher_quartz/` | the library: kit, primitives, blocks, and the ngspice helpers |
 | `cells/` | schematics, one SPICE subcircuit a cell |
+| `models/` | crystal subcircuits, the benches' test fixtures, which every `signoff` deck includes |
 | `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
-| `scripts/` | the KLayout script that draws a block, the gm/ID table generator, and studies that run outside CI |
+| `scripts/` | the KLayout script that draws a block, the gm/ID table generator, the crystal report, and studies that run outside CI |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `doc/` | user guides and the design review |
 | `tests/` | unit tests |
