@@ -206,7 +206,7 @@ def read(path=MODEL):
     if current:
         raise CrystalError(f"{path.name}: {current['name']} has no .ends")
 
-    # Ask for every crystal of the plan
+    # Ask for all four crystals
     missing = [name for name in CRYSTALS if name not in parts]
     if missing:
         raise CrystalError(f"{path.name} lacks {', '.join(missing)}")
@@ -505,8 +505,8 @@ def ring_down(name="xtal_32k", r1=None, method="trap", steps=1000, cycles=300,
     if "start" not in values:
         raise CrystalError("ngspice did not print the starting motional current")
 
-    # Check the preset on the second sample, since the first one can carry
-    # the error of the operating point's hold on the preset node
+    # Check the preset on the second sample. With the pins away from 0 V the
+    # first sample has read 5 % low while the arm carried the full current.
     start = values["start"]
     if abs(start / current - 1) > 1e-3:
         raise CrystalError(f"the preset gave {start!r} A, not {current!r} A")
