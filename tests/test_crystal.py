@@ -68,7 +68,7 @@ def test_hand_values_match_the_plan():
 def test_parallel_resonance_tends_to_the_lossless_formula():
     lossless = crystal.parallel_lossless(BINDING)
     assert lossless - crystal.series_resonance(BINDING) == pytest.approx(4.0957, abs=1e-4)
-    assert crystal.parallel_resonance(BINDING, 1e-3) == pytest.approx(lossless, rel=1e-14)
+    assert crystal.parallel_resonance(BINDING, 1.0) == pytest.approx(lossless, rel=1e-14)
 
     # Compare the loss term with its first order, -C0 r1^2 / (2 L1)
     shift = crystal.parallel_resonance(BINDING, 40e3) / lossless - 1
@@ -174,7 +174,7 @@ def test_shunt_and_ring_down_fail_just_past_their_limits():
         assert crystal.judge_ring(ring).passed is passes
 
 
-@pytest.mark.parametrize("value", [None, math.nan, -1.0, 0.0, "fast", True])
+@pytest.mark.parametrize("value", [None, math.nan, -1.0, 0.0, "fast", True, 2e10])
 def test_garbled_figure_is_refused(value):
     with pytest.raises(CrystalError, match="series"):
         crystal.judge(hand_measurement("xtal_32k", 40e3, series=value))
@@ -236,30 +236,13 @@ def test_missing_crystal_and_missing_file_fail(tmp_path):
         crystal.measure("nokit", folder=tmp_path)
 
 
-@pytest.mark.parametrize("r1", [-40e3, 0, math.nan, "40k"])
+@pytest.mark.parametrize("r1", [-40e3, 0, math.nan, "40k", 2e9])
 def test_bad_r1_is_refused_before_a_run(tmp_path, r1):
     with pytest.raises(CrystalError, match="r1"):
         crystal.measure("xtal_32k", r1, folder=tmp_path)
 
 
-# Readers of ngspice output
-
-@pytest.mark.parametrize("line", ["3.2768e4 nan 0", "3.2768e4 1.0", "3.2768e4 1.0 2.0 3.0",
-                                  "3.2768e4 1,0 2.0", "3.2768e4 1.0k 2.0"])
-def test_garbled_data_file_is_refused(tmp_path, line):
-    path = tmp_path / "series.txt"
-    path.write_text("3.2767e4 1.0 2.0\n" + line + "\n3.2769e4 1.0 2.0\n")
-    with pytest.raises(CrystalError, match="line 2"):
-        crystal.columns(path, 3)
-
-
-def test_empty_or_missing_data_file_is_refused(tmp_path):
-    (tmp_path / "empty.txt").write_text("")
-    with pytest.raises(CrystalError, match="0 rows"):
-        crystal.columns(tmp_path / "empty.txt", 3)
-    with pytest.raises(CrystalError, match="wrote no"):
-        crystal.columns(tmp_path / "absent.txt", 3)
-
+# Sweep readings
 
 def test_crossing_takes_the_one_crossing_in_its_sense():
     frequencies = [1.0, 2.0, 3.0, 4.0]

@@ -45,3 +45,34 @@ def test_parse_keeps_last_value_and_refuses_empty_output():
         spice.parse("no values here\n")
     with pytest.raises(spice.SpiceError):
         spice.parse("a = garbled\n")
+
+
+# Data files written by wrdata
+
+def write(folder, text):
+    path = folder / "wave.txt"
+    path.write_text(text)
+    return path
+
+
+def test_data_reads_every_row(tmp_path):
+    path = write(tmp_path, "0.0 1.0 2.0\n\n1e-6 -3.5e-9 4\n")
+    assert spice.data(path, 3) == [[0.0, 1.0, 2.0], [1e-6, -3.5e-9, 4.0]]
+
+
+@pytest.mark.parametrize("line", ["1e-6 garbled", "3.2768e4 nan", "3.2768e4", "3.2768e4 1.0 2.0",
+                                  "3.2768e4 1,0", "3.2768e4 1.0k", "3.2768e4 inf"])
+def test_data_refuses_a_garbled_line(tmp_path, line):
+    path = write(tmp_path, "0.0 1.0\n" + line + "\n2.0 1.0\n")
+    with pytest.raises(spice.SpiceError, match="wave.txt line 2"):
+        spice.data(path, 2)
+
+
+def test_data_refuses_an_empty_short_or_missing_file(tmp_path):
+    with pytest.raises(spice.SpiceError, match="0 rows"):
+        spice.data(write(tmp_path, ""), 2)
+    with pytest.raises(spice.SpiceError, match="2 rows, fewer than 3"):
+        spice.data(write(tmp_path, "0.0 1.0\n1.0 1.0\n"), 2, least=3)
+    assert len(spice.data(write(tmp_path, "0.0 1.0\n1.0 1.0\n2.0 1.0\n"), 2, least=3)) == 3
+    with pytest.raises(spice.SpiceError, match="wrote no absent.txt"):
+        spice.data(tmp_path / "absent.txt", 2)

@@ -66,15 +66,7 @@ def test_ring_inside_the_band_is_not_timed():
     assert period is None
 
 
-def test_refuses_garbled_or_short_input():
-    with pytest.raises(step.StepError):
-        step.read_wave("")
-    with pytest.raises(step.StepError):
-        step.read_wave("0.0 1.0\n1e-6 garbled\n")
-    with pytest.raises(step.StepError):
-        step.read_wave("0.0 1.0 2.0\n")
-    with pytest.raises(step.StepError):
-        step.read_wave("0.0 nan\n")
+def test_refuses_short_input():
     wave = second_order(0.1, 2 * math.pi)
     with pytest.raises(step.StepError):
         step.step_response(wave[: len(wave) // 2], 1.0, 35.0)
@@ -111,7 +103,7 @@ wrdata wave.txt v(b)
 .end
 """
     values = spice.run(deck, tmp_path)
-    wave = step.read_wave((tmp_path / "wave.txt").read_text())
+    wave = [tuple(row) for row in spice.data(tmp_path / "wave.txt", 2)]
     assert len(wave) == values["points"]
     change, overshoot, period = step.step_response(wave, 10e-6, 180e-6)
     damped = 1 / math.sqrt(1e-3 * 1e-9) * math.sqrt(1 - 0.1 ** 2)

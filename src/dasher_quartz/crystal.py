@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import spice
+from .analysis.inputs import AnalysisError, check
 
 TARGET = 32768.0
 MODEL = Path(__file__).resolve().parents[2] / "models" / "xtal.spice"
@@ -50,6 +51,8 @@ LIMITS = {
 }
 UNITS = {"series": "ppm", "parallel": "ppm", "resistance": "%", "quality": "%",
          "shunt": "%", "ringdown": "%"}
+QUANTITIES = {"series": "frequency", "parallel": "frequency", "resistance": "resistance",
+              "quality": "quality factor", "shunt": "capacitance", "ringdown": "resistance"}
 
 # Sweep width in half-power bandwidths, and points a sweep
 SERIES_SPAN = 5.0
@@ -64,17 +67,12 @@ def crystal(name):
     return CRYSTALS[name]
 
 
-def positive(name, value):
-    """Return value as a float above zero, or refuse it."""
-    if isinstance(value, bool):
-        raise CrystalError(f"{name} {value!r} is not a number")
+def positive(name, value, quantity):
+    """Return value as a float above zero within the range of its quantity, or refuse it."""
     try:
-        number = float(value)
-    except (TypeError, ValueError) as error:
-        raise CrystalError(f"{name} {value!r} is not a number") from error
-    if not math.isfinite(number) or number <= 0:
-        raise CrystalError(f"{name} is {number!r}; it must be a finite value above zero")
-    return number
+        return check(name, value, quantity, positive=True)
+    except AnalysisError as refusal:
+        raise CrystalError(str(refusal)) from refusal
 
 
 # Hand values
@@ -97,7 +95,7 @@ def parallel_resonance(part, r1):
     X = w L1 - 1 / (w C1) this gives w^2 directly, and three passes settle
     the slow dependence of the root on w.
     """
-    r1 = positive("r1", r1)
+    r1 = positive("r1", r1, "resistance")
     omega = 2 * math.pi * parallel_lossless(part)
     for _ in range(3):
         loss = 1 - 4 * (omega * part.shunt * r1) ** 2
@@ -111,7 +109,7 @@ def parallel_resonance(part, r1):
 def quality(part, r1):
     """Q of the motional arm, 1 / (w C1 R1)."""
     omega = 2 * math.pi * series_resonance(part)
-    return 1 / (omega * part.capacitance * positive("r1", r1))
+    return 1 / (omega * part.capacitance * positive("r1", r1, "resistance"))
 
 
 def bandwidth(part, r1):
@@ -241,30 +239,7 @@ def finish(current):
     return Subcircuit(name, current["pins"], current["parameters"], current["elements"], nodes)
 
 
-# Data files written by ngspice
-
-def columns(path, count):
-    """Rows of a wrdata file with exactly count finite numbers each."""
-    path = Path(path)
-    if not path.is_file():
-        raise CrystalError(f"ngspice wrote no {path.name}")
-    rows = []
-    for line_number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        words = line.split()
-        try:
-            row = [float(word) for word in words]
-        except ValueError as error:
-            raise CrystalError(f"{path.name} line {line_number}: cannot read {line.strip()!r}") from error
-        if len(row) != count or not all(math.isfinite(value) for value in row):
-            raise CrystalError(f"{path.name} line {line_number}: expected {count} finite "
-                               f"numbers, read {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < 3:
-        raise CrystalError(f"{path.name} holds {len(rows)} rows, too few to measure")
-    return rows
-
+# Reading of the sweeps
 
 def crossing(frequencies, values, rising):
     """Frequency of the one zero crossing of values in the given sense."""
@@ -333,7 +308,7 @@ def sweep(start, stop):
 def measure(name, r1=None, model=MODEL, folder=None):
     """Run .ac on one crystal alone, driven by 1 V across its pins."""
     part = crystal(name)
-    r1 = positive("r1", part.resistance if r1 is None else r1)
+    r1 = positive("r1", part.resistance if r1 is None else r1, "resistance")
     model = Path(model).resolve()
     read(model)
     work = workspace(folder)
@@ -345,7 +320,7 @@ def measure(name, r1=None, model=MODEL, folder=None):
                 f"{sweep(TARGET * 0.999, TARGET * 1.001)}\nlet y = -i(vdrive)\n"
                 "wrdata pins.txt y\nlet points = length(frequency)\nprint points\n.endc\n.end\n")
         values = spice.run(deck, work)
-        rows = columns(work / "pins.txt", 3)
+        rows = spice.data(work / "pins.txt", 3)
         require_points(values, "points", len(rows))
         frequencies = [row[0] for row in rows]
         admittance = complex(interpolate(frequencies, [row[1] for row in rows], TARGET),
@@ -369,8 +344,8 @@ def measure(name, r1=None, model=MODEL, folder=None):
         "let parallel_points = length(frequency)\nprint parallel_points\n.endc\n.end\n"
     )
     values = spice.run(deck, work)
-    near_series = columns(work / "series.txt", 3)
-    near_parallel = columns(work / "parallel.txt", 3)
+    near_series = spice.data(work / "series.txt", 3)
+    near_parallel = spice.data(work / "parallel.txt", 3)
     require_points(values, "series_points", len(near_series))
     require_points(values, "parallel_points", len(near_parallel))
 
@@ -478,8 +453,8 @@ def ring_down(name="xtal_32k", r1=None, method="trap", steps=1000, cycles=300,
         raise CrystalError(f"{name} has no motional arm to ring")
     if method not in ("trap", "gear"):
         raise CrystalError(f"integration method {method!r} is neither trap nor gear")
-    r1 = positive("r1", part.resistance if r1 is None else r1)
-    current = positive("preset current", current)
+    r1 = positive("r1", part.resistance if r1 is None else r1, "resistance")
+    current = positive("preset current", current, "current")
     if isinstance(steps, bool) or not isinstance(steps, int) or steps < 20:
         raise CrystalError(f"steps a cycle {steps!r} must be a whole number of 20 or more")
     if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 10:
@@ -501,7 +476,7 @@ def ring_down(name="xtal_32k", r1=None, method="trap", steps=1000, cycles=300,
         "let start = motion[1]\nprint start\n.endc\n.end\n"
     )
     values = spice.run(deck, work)
-    rows = columns(work / "ring.txt", 2)
+    rows = spice.data(work / "ring.txt", 2)
     if "start" not in values:
         raise CrystalError("ngspice did not print the starting motional current")
 
@@ -542,8 +517,8 @@ class Finding:
 
 def finding(name, figure, measured, expected):
     """Compare one figure with its expected value within the figure's limit."""
-    measured = positive(f"{name} {figure}", measured)
-    expected = positive(f"{name} expected {figure}", expected)
+    measured = positive(f"{name} {figure}", measured, QUANTITIES[figure])
+    expected = positive(f"{name} expected {figure}", expected, QUANTITIES[figure])
     scale = 1e6 if UNITS[figure] == "ppm" else 100.0
     return Finding(name, figure, measured, expected, (measured / expected - 1) * scale,
                    LIMITS[figure])
@@ -552,7 +527,7 @@ def finding(name, figure, measured, expected):
 def judge(measurement):
     """Findings of one measurement against the hand values."""
     part = crystal(measurement.name)
-    r1 = positive("r1", measurement.r1)
+    r1 = positive("r1", measurement.r1, "resistance")
     if not part.motional:
         return [finding(part.name, "shunt", measurement.shunt, part.shunt)]
     return [

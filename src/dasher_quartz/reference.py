@@ -38,7 +38,7 @@ wrdata wave.txt flat
 .end
 """
     values = spice.run(deck, folder)
-    wave = step.read_wave((Path(folder) / "wave.txt").read_text())
+    wave = [tuple(row) for row in spice.data(Path(folder) / "wave.txt", 2)]
 
     # Refuse a waveform file that lost points
     if len(wave) != values["points"]:

@@ -1,5 +1,6 @@
 """ngspice runs with the SG13G2 models."""
 
+import math
 import os
 import re
 import subprocess
@@ -89,3 +90,25 @@ def parse(text):
     if not values:
         raise SpiceError("ngspice printed no values")
     return values
+
+
+def data(path, count, least=1):
+    """Rows of an ngspice wrdata file, each of exactly count finite numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"ngspice wrote no {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError as error:
+            raise SpiceError(f"{path.name} line {number}: cannot read {line.strip()!r}") from error
+        if len(row) != count or not all(math.isfinite(value) for value in row):
+            raise SpiceError(f"{path.name} line {number}: expected {count} finite numbers, "
+                             f"read {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < least:
+        raise SpiceError(f"{path.name} holds {len(rows)} rows, fewer than {least}")
+    return rows

@@ -1,29 +1,8 @@
 """Figures of a step response."""
 
-import math
-
 
 class StepError(ValueError):
     """A waveform that cannot give step figures."""
-
-
-def read_wave(text):
-    """Time and value pairs from an ngspice wrdata file of one vector."""
-    wave = []
-    for line in text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            time, value = (float(field) for field in fields)
-        except ValueError as error:
-            raise StepError(f"unreadable waveform line {line!r}") from error
-        if not (math.isfinite(time) and math.isfinite(value)):
-            raise StepError(f"waveform line {line!r} is not finite")
-        wave.append((time, value))
-    if not wave:
-        raise StepError("waveform is empty")
-    return wave
 
 
 def step_response(wave, start, settle, band=0.2):

@@ -14,6 +14,7 @@ RANGES = {
     "conductance": (0.0, 1e-2, "S"),
     "susceptance": (-1e-2, 1e-2, "S"),
     "angular frequency": (1e3, 1e10, "rad/s"),
+    "frequency": (1.0, 1e10, "Hz"),
     "resistance": (1.0, 1e9, "Ohm"),
     "reactance": (-1e9, 1e9, "Ohm"),
     "voltage": (0.0, 10.0, "V"),
@@ -21,6 +22,7 @@ RANGES = {
     "power": (0.0, 1.0, "W"),
     "fraction": (0.0, 1.0, ""),
     "ratio": (1.0, 1e3, ""),
+    "quality factor": (1.0, 1e8, ""),
 }
 
 

@@ -18,6 +18,7 @@ Every input is a number in SI units, so you give 40 pF as `40e-12` and 30 uS as 
 | conductance, transconductance | 0 to 10 mS |
 | susceptance | -10 mS to 10 mS |
 | angular frequency | 1e3 to 1e10 rad/s |
+| frequency | 1 Hz to 10 GHz |
 | resistance | 1 Ohm to 1 GOhm |
 | reactance | -1 GOhm to 1 GOhm |
 | voltage | 0 to 10 V |
@@ -25,6 +26,7 @@ Every input is a number in SI units, so you give 40 pF as `40e-12` and 30 uS as 
 | power | 0 to 1 W |
 | efficiency | 0 to 1 |
 | mirror ratio N | 1 to 1000 |
+| quality factor | 1 to 1e8 |
 
 ## Pierce negative resistance
 

@@ -60,7 +60,7 @@ The impedance at fs is that of the motional arm alone. Across the pins C0 is in 
 
 The lossless parallel resonance fp = fs sqrt(1 + C1/C0) is not where the impedance of a lossy crystal turns real. The zero phase sits where the arm reactance X equals (1 + sqrt(1 - 4 (w C0 r1)^2)) / (2 w C0), which moves fa below fp by about C0 r1^2 / (2 L1). That is 0.85 ppm for xtal_32k at 40 kOhm and 85 ppm for xtal_32k_lowq, so the test takes its hand value from this equation and solves it for w.
 
-Each check has model changes just past and just inside its limit. An L1 2.2 ppm long fails and 1.8 ppm long passes, C0 of 10.1 pF fails the parallel resonance and 10.06 pF passes, a literal R1 of 40,048 Ohm fails and 40,032 Ohm passes, and L1 and C1 traded by 1.1 % fail the Q check while 0.9 % passes. The old L1 of 9,436.7 H reads 22.75 ppm low and fails. A model with a missing default for r1, a negative r1 or element value, a missing value, a third pin, a missing probe or preset node, or a live probe source is refused with a message that names the subcircuit and the fault.
+Each check has model changes just past and just inside its limit. An L1 2.2 ppm long fails and 1.8 ppm long passes, C0 of 10.1 pF fails the parallel resonance and 10.06 pF passes, a literal R1 of 40,048 Ohm fails and 40,032 Ohm passes, and L1 and C1 traded by 1.1 % fail the Q check while 0.9 % passes. The old L1 of 9,436.7 H reads 22.75 ppm low and fails. Every figure and every r1 goes through the range check of the analysis inputs, so a value far outside its range, such as an r1 of 2e9 Ohm, is refused as a likely wrong unit. A model with a missing default for r1, a negative r1 or element value, a missing value, a third pin, a missing probe or preset node, or a live probe source is refused with a message that names the subcircuit and the fault.
 
 ## Ring-down and the integration method
 
