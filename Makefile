@@ -10,7 +10,10 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src -name '*.py') scripts/build_gds.py
 CONFIG := signoff/xo32k.toml
 
-.PHONY: all gds latchup signoff unit test clean
+.PHONY: all gds latchup signoff unit test versions clean
+
+# Remove a half-written target when its recipe fails
+.DELETE_ON_ERROR:
 
 all: gds signoff
 
@@ -20,6 +23,7 @@ gds: $(GDS)
 build/gds/%.gds: $(SOURCES)
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/build_gds.py -rd cell=$* -rd output=$@
+	@test -s $@ || { echo "$(KLAYOUT) wrote no layout to $@" >&2; rm -f $@; exit 1; }
 
 # Check substrate tie distance, which the kit deck checks only loosely
 latchup: gds
@@ -33,7 +37,12 @@ signoff: gds latchup
 unit:
 	PYTHONPATH=src $(PYTHON) -m pytest -v tests
 
-test: gds
+# Show both KLayouts, since the binary draws the GDS and the module reads it in the tests
+versions:
+	@$(KLAYOUT) -v
+	@$(PYTHON) -c 'import klayout; print("klayout module", klayout.__version__)'
+
+test: versions gds
 	PYTHONPATH=src $(PYTHON) -m pytest -v tests
 	$(MAKE) latchup
 	signoff run $(CONFIG)

@@ -12,8 +12,11 @@ from dasher_quartz.blocks import BLOCKS
 # Read the cell and output from -rd variables
 name = globals().get("cell", "bias_ref")
 output = Path(globals().get("output", f"build/gds/{name}.gds"))
+
+# Stop with status 1 on an unknown cell, since klayout -zz exits 0 on SystemExit with a message
 if name not in BLOCKS:
-    raise SystemExit(f"no block named {name!r}; blocks are {sorted(BLOCKS)}")
+    print(f"build_gds: no block named {name!r}, the blocks are {sorted(BLOCKS)}", file=sys.stderr)
+    sys.exit(1)
 
 print(f"drawing {name}")
 layout = kit.new_layout(kit.KIT)

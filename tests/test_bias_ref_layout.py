@@ -5,10 +5,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import apply_fault, copy_tree, draw
 from dasher_quartz import kit
 from dasher_quartz.blocks import bias_ref
-from dasher_quartz.primitives import ring_gaps, unit_order, untied_sides
-from dasher_quartz.primitives.transistors import DUMMY
+from dasher_quartz.checks import centroid
+from dasher_quartz.primitives import ring_gaps, untied_sides
 
 
 @pytest.fixture(scope="module")
@@ -77,13 +78,51 @@ def test_pmos_sit_inside_their_well_rings(drawn):
         assert (gates - well).is_empty()
 
 
-def test_ptat_pair_is_interleaved_with_dummies():
-    layout = kit.new_layout()
-    line = bias_ref.mirror(layout, "nmos", *bias_ref.NMOS_UNIT, bias_ref.line_units(bias_ref.PTAT_LINE))
-    order = unit_order(line)
-    print("PTAT line order:", order)
-    assert order[0] == DUMMY and order[-1] == DUMMY
-    assert order.count("a") == 1 and order.count("b") == 8
-    middle = (len(order) - 1) / 2
-    positions = [index for index, key in enumerate(order) if key == "b"]
-    assert sum(positions) / len(positions) == pytest.approx(middle, abs=1.0)
+def ptat_pair(row):
+    """mn1 and mn2 of the PTAT line, told apart by their drawn nets."""
+    for device, offset in zip(row.devices, row.offsets()):
+        print(f"  {len(device.gates)} gates, nets {device.gate} and {device.diffusion}: "
+              f"{float(offset):+.1f} dbu from the row centre")
+    units = bias_ref.PTAT_LINE["b"][1]
+    mirrors = [device for device in row.devices if len(device.gates) == units]
+    assert len(mirrors) == 1, f"{len(mirrors)} devices of {units} units"
+    references = [device for device in row.devices if device.gate == mirrors[0].gate and device.diode()]
+    assert len(references) == 1, f"{len(references)} diodes on the PTAT gate line"
+    return references[0], mirrors[0]
+
+
+def ptat_offsets(layout_or_path):
+    """Exact offsets of mn1 and mn2 from the centre of the drawn PTAT line, in dbu."""
+    row = centroid.row_devices(layout_or_path, "bias_ref", "bias_ref_ptat_line")
+    print(f"PTAT line of {sum(len(device.gates) for device in row.devices)} gates, centre at {float(row.centre())} dbu")
+    reference, mirror = ptat_pair(row)
+    centre = row.centre()
+    return reference.centroid() - centre, mirror.centroid() - centre
+
+
+def test_ptat_pair_sits_on_the_row_centre(drawn, bias_ref_gds):
+    layout, _ = drawn
+    for source in (layout, bias_ref_gds):
+        reference, mirror = ptat_offsets(source)
+        print(f"mn1 {reference} dbu, mn2 {mirror} dbu off the centre")
+        assert reference == 0 and mirror == 0
+
+
+def test_ptat_line_ends_in_tied_dummies(drawn):
+    layout, _ = drawn
+    row = centroid.row_devices(layout, "bias_ref", "bias_ref_ptat_line")
+    gates = sorted((box for device in row.devices for box in device.gates), key=lambda box: box.left)
+    for end in (gates[0], gates[-1]):
+        owner = next(device for device in row.devices if end in device.gates)
+        print(f"end gate at {end.left} dbu: gate net {owner.gate}, diffusion {owner.diffusion}")
+        assert owner.diffusion == (owner.gate, owner.gate)
+
+
+def test_ptat_order_shifted_by_one_unit_is_caught(tmp_path):
+    tree = apply_fault(copy_tree(tmp_path / "tree"), "ptat_order_shifted")
+    output = tmp_path / "bias_ref.gds"
+    result = draw(tree, "bias_ref", output)
+    assert result.returncode == 0, result.stdout + result.stderr
+    reference, mirror = ptat_offsets(output)
+    print(f"shifted: mn1 {reference} dbu, mn2 {mirror} dbu off the centre")
+    assert reference != 0 and mirror != 0

@@ -197,6 +197,28 @@ def test_interleave_spreads_halves():
     assert interleave({"a": 2, "b": 2, "c": 2}) == "abccba"
 
 
+@pytest.mark.parametrize("units, centre, expected", [
+    ({"a": 1, "b": 8}, "a", "bbbbabbbb"),
+    ({"a": 1, "b": 8, "c": 1}, "a", "bbbbcaDbbbb"),
+    ({"a": 1, "b": 8, "c": 1, "e": 1}, "a", "bbbbcaebbbb"),
+    ({"a": 1, "b": 8, "c": 1}, "c", "bbbbacDbbbb"),
+    ({"a": 3, "b": 5}, "a", "babbaDbab"),
+])
+def test_interleave_puts_the_centre_device_in_the_middle(units, centre, expected):
+    order = interleave(units, centre)
+    print(f"{units} about {centre}: {order}")
+    assert order == expected
+    assert offsets(order)[centre] == 0
+    assert len(order) % 2 == 1
+    assert {key: order.count(key) for key in units} == units
+
+
+@pytest.mark.parametrize("centre", ["b", "z", "D", 1])
+def test_interleave_refuses_a_centre_without_a_middle_unit(centre):
+    with pytest.raises(ValueError):
+        interleave({"a": 1, "b": 8}, centre)
+
+
 @pytest.mark.parametrize("units", [
     {}, {"a": 0}, {"a": -1}, {"A": 1}, {"D": 1}, {"ab": 1}, {"a": 1.5}, {"a": True}, {1: 2}, [("a", 1)], None,
 ])
@@ -247,16 +269,44 @@ def test_unit_order_refuses_unmatched_gates(layout):
 def test_pair_centroids_match(layout, kind, fingers):
     part = pair(layout, kind, 1.0, 0.5, fingers=fingers)
     assert unit_order(part) == "D" + "abba" * (fingers // 2) + "D"
-    assert centroid_offset(part) <= 1
-    assert centroid_offset(part, "b", "a") <= 1
+    assert centroid_offset(part) == 0
+    assert centroid_offset(part, "b", "a") == 0
     check_conventions(part)
 
 
-@pytest.mark.parametrize("order", ["DbbaaD", "DaabbD"])
-def test_centroid_offset_catches_a_shifted_row(layout, order):
+def shifted(layout, part, key, distance):
+    """A copy of a row whose units of one device sit a distance in dbu to the right."""
+    cell = layout.create_cell(layout.unique_cell_name(f"{part.cell.name}_shifted"))
+    cell.copy_tree(part.cell)
+    pitch = part.info["pitch"]
+    moved = 0
+    for instance in list(cell.each_inst()):
+        index = instance.trans.disp.x // pitch
+        if part.info["order"][index] == key:
+            instance.transform(db.Trans(distance, 0))
+            moved += 1
+    assert moved == part.info["order"].count(key)
+    pins = {name: [box.moved(distance, 0) if name.startswith(f"{key}.") else box for box in boxes]
+            for name, boxes in part.pins.items()}
+    return Part(cell, pins, dict(part.info))
+
+
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_centroid_offset_catches_a_one_dbu_shift(layout, fingers):
+    part = pair(layout, "nmos", 1.0, 0.5, fingers=fingers)
+    for key in ("a", "b"):
+        moved = shifted(layout, part, key, 1)
+        print(f"{fingers} fingers, {key} moved 1 dbu: offset {centroid_offset(moved)} dbu")
+        assert centroid_offset(moved) == 1
+        assert centroid_offset(moved, "b", "a") == 1
+
+
+@pytest.mark.parametrize("order, pitches", [("DbabaD", 1), ("DababD", 1), ("DbbaaD", 2), ("DaabbD", 2)])
+def test_centroid_offset_catches_a_shifted_row(layout, order, pitches):
     part = row(layout, "nmos", 1.0, 0.5, order)
-    assert centroid_offset(part) == pytest.approx(2 * part.info["pitch"])
-    assert centroid_offset(part) > 1
+    print(f"{order}: offset {centroid_offset(part)} dbu at a pitch of {part.info['pitch']} dbu")
+    assert centroid_offset(part) == pitches * part.info["pitch"]
+    assert centroid_offset(part, "b", "a") == pitches * part.info["pitch"]
 
 
 @pytest.mark.parametrize("fingers", [0, 1, 3, -2, 2.0, None])

@@ -319,7 +319,7 @@ def measure(name, r1=None, model=MODEL, folder=None):
                 f"xcrystal a 0 {name} r1={r1!r}\n.control\nset wr_singlescale\n"
                 f"{sweep(TARGET * 0.999, TARGET * 1.001)}\nlet y = -i(vdrive)\n"
                 "wrdata pins.txt y\nlet points = length(frequency)\nprint points\n.endc\n.end\n")
-        values = spice.run(deck, work)
+        values = spice.run(deck, work, figures=("points",))
         rows = spice.data(work / "pins.txt", 3)
         require_points(values, "points", len(rows))
         frequencies = [row[0] for row in rows]
@@ -343,7 +343,7 @@ def measure(name, r1=None, model=MODEL, folder=None):
         "let y = -i(vdrive)\nwrdata parallel.txt y\n"
         "let parallel_points = length(frequency)\nprint parallel_points\n.endc\n.end\n"
     )
-    values = spice.run(deck, work)
+    values = spice.run(deck, work, figures=("series_points", "parallel_points"))
     near_series = spice.data(work / "series.txt", 3)
     near_parallel = spice.data(work / "parallel.txt", 3)
     require_points(values, "series_points", len(near_series))
@@ -475,10 +475,8 @@ def ring_down(name="xtal_32k", r1=None, method="trap", steps=1000, cycles=300,
         "let motion = i(v.xcrystal.vmotional)\nwrdata ring.txt motion\n"
         "let start = motion[1]\nprint start\n.endc\n.end\n"
     )
-    values = spice.run(deck, work)
+    values = spice.run(deck, work, figures=("start",))
     rows = spice.data(work / "ring.txt", 2)
-    if "start" not in values:
-        raise CrystalError("ngspice did not print the starting motional current")
 
     # Check the preset on the second sample. With the pins away from 0 V the
     # first sample has read 5 % low while the arm carried the full current.

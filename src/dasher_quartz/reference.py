@@ -37,7 +37,7 @@ wrdata wave.txt flat
 .endc
 .end
 """
-    values = spice.run(deck, folder)
+    values = spice.run(deck, folder, figures=("points",))
     wave = [tuple(row) for row in spice.data(Path(folder) / "wave.txt", 2)]
 
     # Refuse a waveform file that lost points

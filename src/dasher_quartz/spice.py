@@ -16,7 +16,11 @@ CORNERS = {
     "ff_hot": ("ff", 85.0, 1.32, "bcs"),
 }
 
-VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+# A printed figure, a plain number, and the words that ngspice adds after a measurement
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+MEASURE_WORDS = ("at=", "from=", "to=", "targ=", "trig=")
+MISSING = re.compile(r"\bnot available\b", re.IGNORECASE)
 
 
 class SpiceError(RuntimeError):
@@ -45,8 +49,11 @@ def header(corner):
     )
 
 
-def run(deck, folder=None, timeout=300):
-    """Run a deck in batch mode and return its printed name = value pairs."""
+def run(deck, folder=None, timeout=300, figures=()):
+    """Run a deck in batch mode and return its printed name = value pairs.
+
+    Every name in figures must be among them.
+    """
     root = models()
     work = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="ngspice_"))
     work.mkdir(parents=True, exist_ok=True)
@@ -77,18 +84,47 @@ def run(deck, folder=None, timeout=300):
               if line.lower().startswith("error") or "fatal" in line.lower()]
     if result.returncode != 0 or errors:
         raise SpiceError(f"ngspice failed in {work}: {errors[:3] or result.returncode}")
-    return parse(result.stdout)
+    return parse(result.stdout + result.stderr, figures)
 
 
-def parse(text):
-    """Collect name = value lines; a name printed twice keeps its last value."""
+def number(word):
+    """A finite number written as ngspice prints it, or None."""
+    if not NUMBER.match(word):
+        return None
+    value = float(word)
+    return value if math.isfinite(value) else None
+
+
+def parse(text, figures=()):
+    """Collect name = value lines, where a name printed twice keeps its last value.
+
+    A line of that form whose value is not a plain finite number, a warning
+    that a vector is not available, and a missing figure each raise, naming
+    the line or the figure.
+    """
     values = {}
-    for line in text.splitlines():
-        match = VALUE.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    for index, line in enumerate(text.splitlines(), start=1):
+        if MISSING.search(line):
+            raise SpiceError(f"ngspice output line {index}: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+
+        # Read the value, then any at=, targ= or trig= pairs after it
+        words = match.group(2).split()
+        tail = words[1:]
+        readable = (words and number(words[0]) is not None and len(tail) % 2 == 0
+                    and all(word in MEASURE_WORDS for word in tail[0::2])
+                    and all(number(word) is not None for word in tail[1::2]))
+        if not readable:
+            raise SpiceError(f"ngspice output line {index}: cannot read {line.strip()!r}")
+        values[match.group(1)] = number(words[0])
+
     if not values:
         raise SpiceError("ngspice printed no values")
+    missing = [name for name in figures if name not in values]
+    if missing:
+        raise SpiceError(f"ngspice printed no {', '.join(missing)}")
     return values
 
 
@@ -98,15 +134,14 @@ def data(path, count, least=1):
     if not path.is_file():
         raise SpiceError(f"ngspice wrote no {path.name}")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for index, line in enumerate(path.read_text().splitlines(), start=1):
         if not line.strip():
             continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError as error:
-            raise SpiceError(f"{path.name} line {number}: cannot read {line.strip()!r}") from error
-        if len(row) != count or not all(math.isfinite(value) for value in row):
-            raise SpiceError(f"{path.name} line {number}: expected {count} finite numbers, "
+        row = [number(word) for word in line.split()]
+        if None in row:
+            raise SpiceError(f"{path.name} line {index}: cannot read {line.strip()!r}")
+        if len(row) != count:
+            raise SpiceError(f"{path.name} line {index}: expected {count} finite numbers, "
                              f"read {line.strip()!r}")
         rows.append(row)
     if len(rows) < least:

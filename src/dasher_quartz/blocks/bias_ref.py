@@ -4,7 +4,7 @@ import klayout.db as db
 
 from .. import kit
 from ..primitives import mirror, mos, pair, ring_nwell, ring_sub, serpentine
-from . import channel as wiring
+from ..primitives import channel as wiring
 
 PORTS = ("vdd", "vss", "g1a", "g1b", "g2a", "g2b", "cm", "reg", "buf", "ptat", "ceiling")
 
@@ -149,8 +149,8 @@ def build(layout, name="bias_ref"):
     """Draw bias_ref into a layout and return its top cell."""
     top = layout.create_cell(name)
 
-    # Draw the NMOS rows
-    ptat = mirror(layout, "nmos", *NMOS_UNIT, line_units(PTAT_LINE), name=f"{name}_ptat_line")
+    # Draw the NMOS rows, with mn1 on the centre of the PTAT line and mn2 spread about it
+    ptat = mirror(layout, "nmos", *NMOS_UNIT, line_units(PTAT_LINE), centre="a", name=f"{name}_ptat_line")
     lower = Row(top)
     lower.add(ptat, line_nets(ptat, PTAT_LINE, "vss"))
     for device, (w, l, drain, gate, source) in STARTUP.items():

@@ -4,6 +4,8 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
+from fractions import Fraction
+from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
@@ -11,9 +13,6 @@ import klayout.db as db
 from .. import kit
 
 LIMIT = kit.rule("LU.b")
-
-# Sagitta of the disk polygon's edges, in dbu
-SAGITTA = 0.5
 
 
 @dataclass
@@ -80,21 +79,95 @@ def nplus_and_ties(cell):
     return nplus, ties
 
 
-def disk(radius):
-    """A polygon inside the circle of this radius in dbu, at most about 2 dbu short of it."""
-    if radius <= 2:
-        return db.Polygon([db.Point(radius, 0), db.Point(0, radius), db.Point(-radius, 0), db.Point(0, -radius)])
+def turn(origin, first, second):
+    """Twice the signed area of the triangle, positive for a left turn."""
+    return (first[0] - origin[0]) * (second[1] - origin[1]) - (first[1] - origin[1]) * (second[0] - origin[0])
 
-    # Round the vertices of a circle 1 dbu smaller so that none pokes outside the true one
-    inner = radius - 1
-    count = math.ceil(math.pi / math.acos(1 - SAGITTA / inner))
-    count = max(8, 8 * math.ceil(count / 8))
-    angles = (2 * math.pi * step / count for step in range(count))
-    return db.Polygon([db.Point(round(inner * math.cos(angle)), round(inner * math.sin(angle))) for angle in angles])
+
+def convex_hull(points):
+    """Corners of the convex hull of integer points, counter-clockwise."""
+    points = sorted(set(points))
+    lower = []
+    upper = []
+    for point in points:
+        while len(lower) >= 2 and turn(lower[-2], lower[-1], point) <= 0:
+            lower.pop()
+        lower.append(point)
+    for point in reversed(points):
+        while len(upper) >= 2 and turn(upper[-2], upper[-1], point) <= 0:
+            upper.pop()
+        upper.append(point)
+    return lower[:-1] + upper[:-1]
+
+
+def clears(first, second, square):
+    """Whether the line through two points keeps a squared distance of at least square from the origin."""
+    run = second[0] - first[0]
+    rise = second[1] - first[1]
+    moment = first[0] * second[1] - first[1] * second[0]
+    return moment * moment >= square * (run * run + rise * rise)
+
+
+def ceiling_root(number):
+    root = math.isqrt(number)
+    return root if root * root == number else root + 1
+
+
+def half_outwards(total):
+    """Half of an integer, rounded away from zero."""
+    return -(-total // 2) if total > 0 else total // 2
+
+
+@lru_cache(maxsize=128)
+def disk(radius):
+    """A lattice polygon that holds the closed circle of this radius in dbu, with no corner 1 dbu beyond it.
+
+    Round outwards, so that a tie distance of exactly the limit passes. Keep within 1 dbu of the circle,
+    so that the polygon of one radius lies inside that of the next, which the bisection relies on.
+    """
+    square = radius * radius
+
+    # Hull the first lattice point on or outside the circle in each row of one octant
+    octant = []
+    for row in range(math.isqrt(square // 2) + 2):
+        point = (ceiling_root(square - row * row), row)
+        while len(octant) >= 2 and turn(octant[-2], octant[-1], point) <= 0:
+            octant.pop()
+        octant.append(point)
+
+    # Mirror the octant into all eight
+    points = set()
+    for x, y in octant:
+        for a, b in ((x, y), (y, x)):
+            points.update({(a, b), (-a, b), (a, -b), (-a, -b)})
+
+    # Push out any edge that cuts the circle
+    # Two lattice points that lie exactly on the circle in neighbouring rows, as (4, 3) and (3, 4) do at radius 5,
+    # give such an edge. Add the midpoint rounded away from the centre, which lies less than 1 dbu beyond the radius.
+    while True:
+        corners = convex_hull(points)
+        short = [(a, b) for a, b in zip(corners, corners[1:] + corners[:1]) if not clears(a, b, square)]
+        if not short:
+            break
+        for a, b in short:
+            points.add((half_outwards(a[0] + b[0]), half_outwards(a[1] + b[1])))
+
+    # Drop corners while every edge still clears the circle
+    kept = [corners[0]]
+    index = 0
+    while index < len(corners) - 1:
+        index += 1
+        while index + 1 < len(corners) and clears(kept[-1], corners[index + 1], square):
+            index += 1
+        kept.append(corners[index])
+    return db.Polygon([db.Point(x, y) for x, y in kept])
 
 
 def reach(ties, radius):
-    """Everything within radius dbu of a tie."""
+    """Everything within radius dbu of a tie, and less than 1 dbu more."""
+    if radius <= 0:
+        return ties.dup()
+
     # Sweep the disk along each tie edge, which is far faster than one Minkowski sum of a tie ring
     pen = disk(radius)
     swept = db.Region()
@@ -104,23 +177,101 @@ def reach(ties, radius):
     return (swept + ties).merged()
 
 
-def bisect(nplus, ties, low, high):
-    """Smallest radius in dbu that covers nplus, and a point left uncovered just below it.
+def cover_radius(nplus, ties, low, high):
+    """Smallest radius in dbu above low whose reach covers nplus.
 
-    The caller promises that high covers nplus and that low does not, unless low is zero.
+    The caller promises that high covers nplus and that low does not.
     """
-    spot = None
     while high - low > 1:
         middle = (low + high) // 2
-        rest = nplus - reach(ties, middle)
-        if rest.is_empty():
+        if (nplus - reach(ties, middle)).is_empty():
             high = middle
         else:
             low = middle
-            spot = rest
-    if spot is None:
-        return high, nplus.bbox().center()
-    return high, next(iter(spot.each())).bbox().center()
+    return high
+
+
+def squared_distance(point, ties):
+    """Exact squared distance in dbu from a point to the nearest tie."""
+    best = None
+    for polygon in ties.each():
+        if polygon.inside(point):
+            return Fraction(0)
+        for edge in polygon.each_edge():
+            run = edge.p2.x - edge.p1.x
+            rise = edge.p2.y - edge.p1.y
+            along = (point.x - edge.p1.x) * run + (point.y - edge.p1.y) * rise
+            length = run * run + rise * rise
+            if along <= 0:
+                value = Fraction((point.x - edge.p1.x) ** 2 + (point.y - edge.p1.y) ** 2)
+            elif along >= length:
+                value = Fraction((point.x - edge.p2.x) ** 2 + (point.y - edge.p2.y) ** 2)
+            else:
+                across = (point.x - edge.p1.x) * rise - (point.y - edge.p1.y) * run
+                value = Fraction(across * across, length)
+            if best is None or value < best:
+                best = value
+    return best
+
+
+def search_edge(measure, edge):
+    """Measure the ends of an edge and the grid points around its highest peak found by thirds."""
+    run = edge.p2.x - edge.p1.x
+    rise = edge.p2.y - edge.p1.y
+    steps = math.gcd(run, rise)
+    run //= steps
+    rise //= steps
+
+    def along(step):
+        return measure(edge.p1.x + step * run, edge.p1.y + step * rise)
+
+    # Narrow to the peak by thirds
+    first = 0
+    last = steps
+    while last - first > 2:
+        one = first + (last - first) // 3
+        two = last - (last - first) // 3
+        if along(one) < along(two):
+            first = one + 1
+        else:
+            last = two
+
+    # Measure what is left and both ends
+    for step in {0, steps, *range(first, last + 1)}:
+        along(step)
+
+
+def farthest(piece, ties, low, high):
+    """The point of one N+ Activ polygon farthest from the ties, and its exact squared distance in dbu.
+
+    The caller promises that a reach of high covers the piece and a reach of low does not.
+    """
+    region = db.Region(piece)
+    radius = cover_radius(region, ties, low, high)
+    measured = {}
+
+    def measure(x, y):
+        if (x, y) not in measured:
+            point = db.Point(x, y)
+            measured[x, y] = squared_distance(point, ties) if piece.inside(point) else Fraction(-1)
+        return measured[x, y]
+
+    # Search the edges of what lies beyond one dbu less
+    # The farthest point is a corner of that, or on one of its edges where two ties are equally far. Points that
+    # the boolean snapped to the grid can fall just outside the piece and don't count. Step further in when no
+    # point is left, which ends at a radius of 0 at the corners of the piece itself.
+    inner = radius - 1
+    while True:
+        for polygon in (region - reach(ties, inner)).each():
+            for edge in polygon.each_edge():
+                search_edge(measure, edge)
+        if any(square >= 0 for square in measured.values()):
+            break
+        inner -= 1
+
+    # Pick the farthest, the lowest left one among equals
+    (x, y), square = max(measured.items(), key=lambda item: (item[1], -item[0][0], -item[0][1]))
+    return square, db.Point(x, y)
 
 
 def dbox(box, dbu):
@@ -132,9 +283,13 @@ def substrate_tie_distance(layout_or_path, top_cell_name, limit_um=LIMIT, *, rep
 
     N+ Activ in PWell is Activ outside NWell and outside pSD, channel included.
     A substrate tie is Activ under pSD, outside NWell, with Cont on it.
-    Returns the violations, worst first, and a summary.
-    Distances come out at most 3 nm above the true ones, never below.
+    The limit is inclusive. Returns the violations, worst first, and a summary.
     Raises when the check can't run.
+
+    A piece fails only when a point of it lies beyond the limit. A point one database unit or more
+    beyond always fails it, and one less than a unit beyond may slip through. Every reported point
+    lies in the N+ Activ and comes with its exact distance. It is the farthest point when that is a
+    corner of the N+ Activ, and otherwise a grid point less than 3 database units nearer.
     """
     say = report or (lambda text: None)
     number = isinstance(limit_um, (int, float)) and not isinstance(limit_um, bool)
@@ -160,44 +315,63 @@ def substrate_tie_distance(layout_or_path, top_cell_name, limit_um=LIMIT, *, rep
     say(f"{top_cell_name}: {nplus.count()} N+ Activ pieces, {ties.count()} substrate ties, limit {limit_um:g} um")
 
     # Cover N+ by the tie reach at the limit
-    uncovered = nplus - reach(ties, limit)
+    covered = (nplus - reach(ties, limit)).is_empty()
 
-    # Bisect the worst distance on the side of the limit that the cover gave
-    if uncovered.is_empty():
-        worst, spot = bisect(nplus, ties, 0, limit)
+    # Bisect the cover radius on the side of the limit that the cover gave
+    if covered:
+        radius = cover_radius(nplus, ties, 0, limit)
     else:
         span = (nplus + ties).bbox()
-        farthest = math.ceil(math.hypot(span.width(), span.height())) + 1
-        worst, spot = bisect(nplus, ties, limit, farthest)
-    say(f"worst distance {worst * dbu:.3f} um at ({spot.x * dbu:.3f}, {spot.y * dbu:.3f})")
+        diagonal = math.ceil(math.hypot(span.width(), span.height())) + 1
 
-    # Measure each piece that the cover misses against the ties near it only
-    violations = []
-    for piece in nplus.interacting(uncovered).each():
+        # Double the radius until it covers, since large disks are slow to build
+        low = limit
+        high = min(2 * limit, diagonal)
+        while not (nplus - reach(ties, high)).is_empty():
+            low, high = high, min(2 * high, diagonal)
+        radius = cover_radius(nplus, ties, low, high)
+    say(f"tie reach of {radius * dbu:.3f} um covers all N+ Activ")
+
+    # Measure each piece that reaches past one dbu short of the limit or of the cover radius
+    # Start one dbu short because a disk reaches up to 1 dbu beyond its radius, and a piece in that margin
+    # can still hold the farthest point or one beyond the limit.
+    threshold = min(limit, radius) - 1
+    measured = []
+    for piece in nplus.interacting(nplus - reach(ties, threshold)).each():
         box = piece.bbox()
-        local = db.Region(piece)
-        nearby = ties & db.Region(box.enlarged(worst + 1, worst + 1))
-        distance, point = bisect(local, nearby, limit, worst)
-        violations.append(LatchupViolation(
-            x=point.x * dbu,
-            y=point.y * dbu,
-            distance=distance * dbu,
-            piece=dbox(box, dbu),
-            uncovered=dbox((uncovered & local).bbox(), dbu),
-        ))
-    violations.sort(key=lambda violation: (-violation.distance, violation.x, violation.y))
-    for violation in violations:
-        say(f"N+ Activ at ({violation.x:.3f}, {violation.y:.3f}) is {violation.distance:.3f} um from the nearest tie")
+        nearby = ties & db.Region(box.enlarged(radius + 1, radius + 1))
+        square, point = farthest(piece, nearby, threshold, radius)
+        beyond = db.Region(piece) - reach(nearby, limit)
+        measured.append((square, point, piece, beyond))
+        say(f"N+ Activ at ({point.x * dbu:.3f}, {point.y * dbu:.3f}) is {math.sqrt(square) * dbu:.3f} um "
+            f"from the nearest tie")
 
+    # Fail each piece with a point beyond the limit
+    violations = []
+    for square, point, piece, beyond in measured:
+        if square > limit * limit or not beyond.is_empty():
+            violations.append(LatchupViolation(
+                x=point.x * dbu,
+                y=point.y * dbu,
+                distance=math.sqrt(square) * dbu,
+                piece=dbox(piece.bbox(), dbu),
+                uncovered=dbox(beyond.bbox() + db.Box(point, point), dbu),
+            ))
+    violations.sort(key=lambda violation: (-violation.distance, violation.x, violation.y))
+
+    # Report the farthest point, the lowest left one among equals
+    square, point, *_ = max(measured, key=lambda item: (item[0], -item[1].x, -item[1].y))
     summary = LatchupSummary(
         cell=top_cell_name,
         limit=limit_um,
         pieces=nplus.count(),
         ties=ties.count(),
-        worst=worst * dbu,
-        worst_x=spot.x * dbu,
-        worst_y=spot.y * dbu,
+        worst=math.sqrt(square) * dbu,
+        worst_x=point.x * dbu,
+        worst_y=point.y * dbu,
     )
+    say(f"worst distance {summary.worst:.3f} um at ({summary.worst_x:.3f}, {summary.worst_y:.3f}), "
+        f"{len(violations)} pieces beyond {limit_um:g} um")
     return violations, summary
 
 

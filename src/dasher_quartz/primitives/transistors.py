@@ -156,15 +156,19 @@ def check_units(units):
     return units
 
 
-def interleave(units):
+def interleave(units, centre=None):
     """An order whose device centroids sit as close to the row centre as the counts allow.
 
     Each device puts half of its units, spread evenly, into the left half and
     mirrors them into the right half. Devices with an odd count keep one unit
     for a middle block, where the smallest counts take the central places,
     because one unit off centre moves a small device's centroid the most.
+    A centre device takes the middle place itself, and a dummy closes the
+    middle block when it would otherwise have no middle place.
     """
     check_units(units)
+    if centre is not None and (centre not in units or units[centre] % 2 == 0):
+        raise ValueError(f"centre device {centre!r} must be a device of {sorted(units)} with an odd count")
 
     # Spread the mirrored halves
     slots = []
@@ -174,10 +178,13 @@ def interleave(units):
     half = "".join(key for _, key in sorted(slots))
 
     # Build the middle block from the odd units
-    odd = sorted((count, key) for key, count in units.items() if count % 2)
+    odd = [key for _, key in sorted((count, key) for key, count in units.items()
+                                    if count % 2 and key != centre)]
+    if centre is not None:
+        odd = [centre] + odd + [DUMMY] * (len(odd) % 2)
     middle = [""] * len(odd)
     places = sorted(range(len(odd)), key=lambda index: (abs(index - (len(odd) - 1) / 2), index))
-    for place, (_, key) in zip(places, odd):
+    for place, key in zip(places, odd):
         middle[place] = key
     return half + "".join(middle) + half[::-1]
 
@@ -189,10 +196,10 @@ def check_dummies(dummies):
     return dummies
 
 
-def mirror(layout, kind, w, l, units, dummies=1, name=None):
+def mirror(layout, kind, w, l, units, dummies=1, centre=None, name=None):
     """An interdigitated mirror with dummies at both ends."""
     check_dummies(dummies)
-    order = DUMMY * dummies + interleave(units) + DUMMY * dummies
+    order = DUMMY * dummies + interleave(units, centre) + DUMMY * dummies
     return row(layout, kind, w, l, order, name=name)
 
 

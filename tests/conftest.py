@@ -1,0 +1,51 @@
+"""Shared test fixtures."""
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from dasher_quartz import kit
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = ROOT / "tests" / "faults"
+
+
+def draw(tree, cell, output, klayout="klayout"):
+    """Run a source tree's GDS build with the klayout binary, as make does."""
+    library = kit.pdk_root() / "libs.tech" / "klayout"
+    command = [klayout, "-zz", "-r", str(Path(tree) / "scripts" / "build_gds.py"),
+               "-rd", f"cell={cell}", "-rd", f"output={output}"]
+    print("running", " ".join(command))
+    return subprocess.run(command, capture_output=True, text=True, timeout=600,
+                          env=dict(os.environ, KLAYOUT_PATH=str(library)))
+
+
+def copy_tree(folder):
+    """Copy the sources, scripts and Makefile into a folder of their own."""
+    for name in ("src", "scripts"):
+        shutil.copytree(ROOT / name, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", folder / "Makefile")
+    return folder
+
+
+def apply_fault(folder, name):
+    """Apply one deliberate test bug to a copied tree."""
+    patch = FAULTS / f"{name}.patch"
+    result = subprocess.run(["patch", "-p1", "--batch", "--forward", "-d", str(folder), "-i", str(patch)],
+                            capture_output=True, text=True)
+    print(result.stdout.strip())
+    assert result.returncode == 0, f"{patch.name} does not apply: {result.stdout}{result.stderr}"
+    return folder
+
+
+@pytest.fixture(scope="session")
+def bias_ref_gds(tmp_path_factory):
+    """bias_ref drawn by the klayout binary from this tree."""
+    output = tmp_path_factory.mktemp("gds") / "bias_ref.gds"
+    result = draw(ROOT, "bias_ref", output)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert output.is_file() and output.stat().st_size > 0
+    return output

@@ -1,0 +1,298 @@
+"""Tests of the channel router."""
+
+import klayout.db as db
+import pytest
+
+from dasher_quartz import kit
+from dasher_quartz.primitives.channel import MARGIN, PITCH, WIRE, Channel, wire
+
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+ROUTED = ("Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+
+# Metal1 pin side in dbu, as the parts draw it
+PIN = 300
+
+
+def channel_of(below=(), above=(), extra=None):
+    """A channel from pin x-centres and nets, the pins below hanging from y = 0 and those above standing on its top.
+
+    A third number in a pin entry moves that pin away from the channel by that many dbu.
+    """
+    channel = Channel("test", bottom=0, extra=dict(extra or {}))
+    channel.below = [(pin_box(x, -offset - PIN), net) for x, net, offset in entries(below)]
+    channel.above = [(pin_box(x, 0), net) for x, net, _ in entries(above)]
+    top = channel.top()
+    channel.above = [(pin_box(x, top + offset), net) for x, net, offset in entries(above)]
+    return channel
+
+
+def entries(pins):
+    return [(pin[0], pin[1], pin[2] if len(pin) > 2 else 0) for pin in pins]
+
+
+def pin_box(x, bottom):
+    return db.Box(x - PIN // 2, bottom, x + PIN // 2, bottom + PIN)
+
+
+def new_cell():
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    return layout, layout.create_cell("channel")
+
+
+def route(channel):
+    """Draw the pins on Metal1, assign the tracks and wire the channel into a flat cell."""
+    layout, cell = new_cell()
+    for box, _ in channel.below + channel.above:
+        cell.shapes(kit.layer(layout, "Metal1")).insert(box)
+    channel.assign()
+    wire(cell, channel)
+    return layout, cell
+
+
+def pin_probes(channel):
+    """Names and Metal1 centres of every pin, such as 'below a 1000'."""
+    probes = {}
+    for side in ("below", "above"):
+        for box, net in getattr(channel, side):
+            probes[f"{side} {net} {box.center().x}"] = ("Metal1", box.center())
+    return probes
+
+
+def trace(layout, cell, probes):
+    """Group the probe points by the nets that an extraction of the drawn shapes finds.
+
+    Returns the groups of probe names and the number of nets in the cell,
+    counting every island of metal, so an open stub shows up as an extra net.
+    """
+    assert cell.child_instances() == 0, "trace a flat cell"
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: extractor.make_layer(kit.layer(layout, name), name) for name in STACK}
+    for name in STACK:
+        extractor.connect(layers[name])
+    for lower, upper in zip(STACK, STACK[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+
+    # Find the net under each probe
+    groups = {}
+    for name, (layer_name, point) in probes.items():
+        net = extractor.probe_net(layers[layer_name], point)
+        assert net is not None, f"no {layer_name} at {name}"
+        groups.setdefault(net.cluster_id, set()).add(name)
+
+    circuit = extractor.netlist().circuit_by_name(cell.name)
+    count = 0 if circuit is None else sum(1 for _ in circuit.each_net())
+    return sorted(sorted(group) for group in groups.values()), count
+
+
+def metal_at(layout, cell, layer_name, x):
+    """The centre of the one shape on a layer that crosses the vertical line at x."""
+    column = db.Region(db.Box(x - 1, -10**7, x + 1, 10**7))
+    found = db.Region(cell.shapes(kit.layer(layout, layer_name))).merged().interacting(column)
+    assert found.count() == 1, f"{found.count()} {layer_name} shapes cross x = {x}"
+    return found.bbox().center()
+
+
+def routed_shapes(layout, cell):
+    return sum(cell.shapes(kit.layer(layout, name)).size() for name in ROUTED)
+
+
+# Three nets with stubs on both sides, one below and one above at the same x
+BELOW = [(1000, "ina"), (2000, "inb"), (3000, "ina"), (4000, "inc")]
+ABOVE = [(1000, "inb"), (2500, "inc"), (3000, "ina"), (5000, "inb")]
+EXTRA = {"inc": [6000]}
+
+
+def expected_groups(channel):
+    groups = {}
+    for name in pin_probes(channel):
+        groups.setdefault(name.split()[1], []).append(name)
+    return sorted(sorted(group) for group in groups.values())
+
+
+def test_routed_nets_join_their_pins():
+    channel = channel_of(BELOW, ABOVE, EXTRA)
+    layout, cell = route(channel)
+    probes = pin_probes(channel)
+
+    # Probe the end of the inc track that no pin reaches
+    probes["extra inc 6000"] = ("Metal3", metal_at(layout, cell, "Metal3", 6000))
+    groups, count = trace(layout, cell, probes)
+    for group in groups:
+        print("connected:", ", ".join(group))
+    print(f"{count} nets extracted from the drawn shapes")
+
+    wanted = expected_groups(channel)
+    wanted[[group[0].split()[1] for group in wanted].index("inc")].append("extra inc 6000")
+    assert groups == sorted(sorted(group) for group in wanted)
+    assert count == 3
+
+
+def test_trace_sees_a_short():
+    channel = channel_of(BELOW, ABOVE, EXTRA)
+    layout, cell = route(channel)
+    before, _ = trace(layout, cell, pin_probes(channel))
+
+    # Bridge every track that passes x = 1500
+    cell.shapes(kit.layer(layout, "Metal3")).insert(db.Box(1400, 0, 1600, channel.top()))
+    after, count = trace(layout, cell, pin_probes(channel))
+    print(f"{len(before)} groups before the bridge, {len(after)} after, {count} nets")
+    assert len(before) == 3
+    assert len(after) == 2
+
+
+def test_stubs_of_two_nets_at_one_x_on_opposite_sides_stay_apart():
+    channel = channel_of([(1000, "ina")], [(1000, "inb")])
+    layout, cell = route(channel)
+    groups, count = trace(layout, cell, pin_probes(channel))
+    print("groups:", groups)
+    assert groups == [["above inb 1000"], ["below ina 1000"]]
+    assert count == 2
+
+
+def test_stubs_one_pitch_apart_route():
+    channel = channel_of([(1000, "ina"), (1000 + PITCH, "inb")], [(1000, "inb"), (1000 + PITCH, "ina")])
+    layout, cell = route(channel)
+    groups, count = trace(layout, cell, pin_probes(channel))
+    print("groups:", groups)
+    assert groups == expected_groups(channel)
+    assert count == 2
+
+
+@pytest.mark.parametrize("below, above, words", [
+    ([(1000, "ina"), (1000, "inb", 1000)], [], "cross on Metal2"),
+    ([], [(1000, "ina"), (1000, "inb", 1000)], "cross on Metal4"),
+    ([(1000, "ina"), (1400, "inb")], [], "closer than"),
+    ([], [(1000, "ina"), (1400, "inb")], "closer than"),
+    ([(1000, "ina"), (1000, "inb")], [], "touch"),
+    ([(1000, "ina"), (1200, "inb")], [], "touch"),
+], ids=["stubs below at one x", "stubs above at one x", "stubs below too close",
+        "stubs above too close", "one pin for two nets", "overlapping pins"])
+def test_crossing_nets_are_refused(below, above, words):
+    channel = channel_of(below, above)
+    layout, cell = new_cell()
+    channel.assign()
+    with pytest.raises(ValueError) as refused:
+        wire(cell, channel)
+    message = str(refused.value)
+    print("refused:", message)
+    assert "ina" in message and "inb" in message
+    assert words in message
+    assert routed_shapes(layout, cell) == 0
+
+
+def test_tracks_given_one_y_are_refused():
+    channel = channel_of([(1000, "ina"), (2000, "inb"), (3000, "ina"), (4000, "inb")])
+    layout, cell = new_cell()
+    channel.assign()
+    channel.tracks["inb"] = channel.tracks["ina"]
+    with pytest.raises(ValueError) as refused:
+        wire(cell, channel)
+    print("refused:", refused.value)
+    assert "ina" in str(refused.value) and "inb" in str(refused.value)
+    assert "Metal3" in str(refused.value)
+    assert routed_shapes(layout, cell) == 0
+
+
+def test_tracks_closer_than_the_space_are_refused():
+    channel = channel_of([(1000, "ina"), (2000, "inb"), (3000, "ina"), (4000, "inb")])
+    layout, cell = new_cell()
+    channel.assign()
+    channel.tracks["inb"] = channel.tracks["ina"] + WIRE + 100
+    with pytest.raises(ValueError, match="closer than") as refused:
+        wire(cell, channel)
+    print("refused:", refused.value)
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_pin_inside_the_channel_is_refused(side):
+    channel = channel_of([(1000, "ina")], [(3000, "inb")])
+    channel.assign()
+    box, net = getattr(channel, side)[0]
+    shift = MARGIN if side == "below" else -MARGIN
+    getattr(channel, side)[0] = (box.moved(0, shift), net)
+    layout, cell = new_cell()
+    with pytest.raises(ValueError, match=net) as refused:
+        wire(cell, channel)
+    print("refused:", refused.value)
+    assert routed_shapes(layout, cell) == 0
+
+
+def test_wire_needs_a_track_for_every_net():
+    channel = channel_of([(1000, "ina")])
+    channel.assign()
+    channel.below.append((pin_box(3000, -PIN), "inb"))
+    layout, cell = new_cell()
+    with pytest.raises(ValueError, match="inb") as refused:
+        wire(cell, channel)
+    print("refused:", refused.value)
+    assert routed_shapes(layout, cell) == 0
+
+
+def test_empty_channel_draws_nothing():
+    channel = Channel("empty")
+    tracks = channel.assign()
+    layout, cell = new_cell()
+    spans = wire(cell, channel)
+    groups, count = trace(layout, cell, {})
+    print(f"height {channel.height()} dbu, tracks {tracks}, spans {spans}, {count} nets")
+    assert tracks == {} and spans == {}
+    assert channel.height() == 2 * MARGIN + WIRE
+    assert cell.bbox().empty()
+    assert count == 0
+
+
+GOOD_BOX = db.Box(850, -300, 1150, 0)
+
+
+@pytest.mark.parametrize("change", [
+    lambda channel: channel.below.append(((850, -300, 1150, 0), "ina")),
+    lambda channel: channel.below.append((db.DBox(0.85, -0.3, 1.15, 0), "ina")),
+    lambda channel: channel.below.append((db.Box(), "ina")),
+    lambda channel: channel.below.append((GOOD_BOX, 7)),
+    lambda channel: channel.below.append((GOOD_BOX, None)),
+    lambda channel: channel.above.append((GOOD_BOX, "")),
+    lambda channel: channel.below.append((GOOD_BOX,)),
+    lambda channel: channel.below.append(GOOD_BOX),
+    lambda channel: channel.extra.update({"ina": [1000.5]}),
+    lambda channel: channel.extra.update({"ina": 1000}),
+    lambda channel: channel.extra.update({3: [1000]}),
+    lambda channel: setattr(channel, "bottom", 0.5),
+], ids=["box as tuple", "box in um", "empty box", "net as number", "net as None", "empty net",
+        "entry without net", "entry without pair", "point as float", "points not a list",
+        "net key as number", "bottom as float"])
+def test_garbled_input_is_refused(change):
+    channel = channel_of([(3000, "inb")])
+    change(channel)
+    with pytest.raises(ValueError) as refused:
+        channel.assign()
+    print("refused:", refused.value)
+
+    # Refuse the same channel at wire time, with tracks given by hand
+    channel.tracks = {"inb": MARGIN}
+    layout, cell = new_cell()
+    with pytest.raises(ValueError):
+        wire(cell, channel)
+    assert routed_shapes(layout, cell) == 0
+
+
+def test_net_order_gives_the_same_connectivity():
+    forward = channel_of(BELOW, ABOVE, EXTRA)
+    backward = channel_of(BELOW[::-1], ABOVE[::-1], dict(reversed(list(EXTRA.items()))))
+    forward_layout, forward_cell = route(forward)
+    backward_layout, backward_cell = route(backward)
+    forward_groups, forward_count = trace(forward_layout, forward_cell, pin_probes(forward))
+    backward_groups, backward_count = trace(backward_layout, backward_cell, pin_probes(backward))
+    print("forward:", forward_groups)
+    print("backward:", backward_groups)
+    assert forward_groups == backward_groups == expected_groups(forward)
+    assert forward_count == backward_count == 3
+
+    # Compare the drawn shapes layer by layer
+    for name in STACK:
+        first = db.Region(forward_cell.shapes(kit.layer(forward_layout, name)))
+        second = db.Region(backward_cell.shapes(kit.layer(backward_layout, name)))
+        difference = first ^ second
+        print(f"{name}: {first.count()} and {second.count()} shapes, {difference.count()} differ")
+        assert difference.is_empty()

@@ -7,9 +7,10 @@ dasher-quartz is a Python library of klayout.db layout primitives and blocks for
 | Part | Where | State |
 | --- | --- | --- |
 | Kit layers, rules and PCell access | `src/dasher_quartz/kit.py` | built |
-| Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings | `src/dasher_quartz/primitives/` | built, see its README |
+| Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings, channel router | `src/dasher_quartz/primitives/` | built, see its README |
 | bias_ref, the nA current reference and bias tree | `cells/bias_ref.spice`, `src/dasher_quartz/blocks/bias_ref.py` | drawn and signed off to SIGNOFF OPEN, see `doc/bias_ref.md` |
 | Substrate tie distance check, LU.b | `src/dasher_quartz/checks/latchup.py` | built, run by `make latchup` on every block |
+| Gate centroids of a drawn row, traced by their nets | `src/dasher_quartz/checks/centroid.py` | built for transistor rows and used by the layout tests, the cap_cmim array still to come |
 | Pierce and symmetric-driver analysis, nodal core model, gm/ID tables and sizing | `src/dasher_quartz/analysis/` | built, see `doc/analysis.md` |
 | Crystal models for the benches, with their measurement | `models/xtal.spice`, `src/dasher_quartz/crystal.py` | built, see `doc/crystal.md` |
 | Oscillator core, regulator, clock buffer, top block | | not built yet |
@@ -26,7 +27,7 @@ You need a chip machine with these tools on the PATH.
 | KLayout 0.30 with its Python module | draws the layouts through `klayout -zz -r` |
 | ngspice 45 | runs the benches and the unit tests |
 | Magic and Netgen | extraction and LVS, called by `signoff` |
-| Python 3.11 with pytest and NumPy | the unit tests and the analysis module |
+| Python 3.11 or later with the klayout module and NumPy | the unit tests and the analysis module, with pytest |
 
 The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set to `/opt/pdk` if you don't set it yourself.
 
@@ -39,7 +40,11 @@ From the project's root, two commands do all the work on a fresh machine.
 | `make` | builds every layout from source into `build/gds/` and runs `signoff run signoff/xo32k.toml` |
 | `make test` | builds the layouts, runs the unit tests and the LU.b check, and then runs the whole `signoff run` |
 
-`make unit` runs only the unit tests, and `make latchup` only the LU.b check. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. `.ci/run` installs pytest and NumPy, calls `make test` and prints `signoff/pending`.
+`make unit` runs only the unit tests, and `make latchup` only the LU.b check. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. A point exactly 20 um from a tie passes. The check prints the farthest N+ Activ point of the block and of each failing region, with its distance in um. `make gds` fails when a cell is unknown or when KLayout leaves no layout or an empty one.
+
+`make test` first prints the versions of the `klayout` binary, which draws the layouts, and of the Python module, which the tests read them with. A test compares the binary's GDS with the module's own drawing layer by layer, so a drift between the two shows.
+
+`.ci/run` installs the system packages that it needs, makes a virtual environment in `build/venv` that also sees the system's klayout module, and installs pytest, NumPy and the package there. It then calls `make PYTHON=build/venv/bin/python test` and prints `signoff/pending`. It does not depend on which Python comes first on your PATH, and it runs with an empty HOME.
 
 ## Reading the verdict
 
@@ -58,4 +63,4 @@ The specification is `signoff/xo32k.limits.toml`. It is a locked copy, and so is
 | `scripts/` | the KLayout script that draws a block, the gm/ID table generator, the crystal report, and studies that run outside CI |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `doc/` | user guides and the design review |
-| `tests/` | unit tests |
+| `tests/` | unit tests, with the deliberate test bugs in `tests/faults/` that they apply to a copy of the sources |

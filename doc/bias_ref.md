@@ -52,11 +52,11 @@ A regulator that draws current out of ceiling lowers every output in the same pr
 
 ## Layout
 
-The block is about 353 um by 80 um. From the bottom, a row of NMOS units on the PTAT gate line faces a channel of Metal3 tracks, the NMOS row of the ceiling line hangs down into the same channel, the PMOS group sits in its n-well ring next to the start-up capacitor in a well of its own, and the two resistor serpentines hang down into the second channel. Metal2 stubs come up from the rows below a channel and Metal4 stubs come down from the rows above, so the two never meet. Nets that both channels carry rise on Metal4 columns at the right. A substrate ring encloses everything, and every port is labelled on its Metal3 track.
+The block is about 374 um by 80 um. From the bottom, a row of NMOS units on the PTAT gate line faces a channel of Metal3 tracks, the NMOS row of the ceiling line hangs down into the same channel, the PMOS group sits in its n-well ring next to the start-up capacitor in a well of its own, and the two resistor serpentines hang down into the second channel. Metal2 stubs come up from the rows below a channel and Metal4 stubs come down from the rows above, so the two never meet. Nets that both channels carry rise on Metal4 columns at the right. A substrate ring encloses everything, and every port is labelled on its Metal3 track.
 
 | Device | Size | Units |
 |---|---|---|
-| NMOS unit of both gate lines | W 0.3 um, L 20 um | 26, plus 4 dummies |
+| NMOS unit of both gate lines | W 0.3 um, L 20 um | 26, plus 5 dummies |
 | PTAT mirror PMOS | W 1 um, L 2 um | 4 in ABBA, plus 2 dummies |
 | Core cascodes xmp1c, xmp2c | W 2 um, L 2 um | 1 each |
 | G2 mirror PMOS | W 0.5 um, L 5 um | 9, plus 2 dummies |
@@ -64,6 +64,8 @@ The block is about 353 um by 80 um. From the bottom, a row of NMOS units on the 
 | R2, rhigh | W 0.5 um | 10,400 squares in 116 segments |
 
 The NMOS units are narrow and long so that every mirror diode keeps V_GS of 4 U_T or more at ff_hot. A wider or shorter unit would let the diodes of the ceiling line fall below that at 85 C, and the mirror ratios would then move with the drain voltage.
+
+On the PTAT gate line, xmn1 takes the middle place and the eight units of xmn2 sit four a side, so both centroids lie exactly on the row centre and a linear gradient along the row leaves the 1:8 ratio alone. The other single units flank xmn1, and one dummy closes the middle block so that the row has a middle place at all. `tests/test_bias_ref_layout.py` finds both devices in the drawn cell by their nets and holds each centroid to the row centre to the database unit.
 
 ## Results
 

@@ -29,7 +29,7 @@ The transistor parts and the serpentine put the bottom-left corner of their boun
 
 When the gate is shorter than 0.62 um, the source and drain pins move outwards beyond their strips so that the three pins stay 0.50 um apart. A pmos keeps its PCell NWell, stretched up to the pin row as one rectangle.
 
-`mirror(layout, kind, w, l, units, dummies=1, name=None)` draws a row of equal `mos` units. You give `units` as a dict of one lowercase letter per device and its unit count, such as `{"a": 1, "b": 8}`. The order comes from `interleave(units)`, which mirrors half of each device's units about the row centre and puts the odd units in the middle. It gives `DbbbbabbbbD` for `{"a": 1, "b": 8}` and `DabbaD` for `{"a": 2, "b": 2}`. `pair(layout, kind, w, l, fingers=2, dummies=1, name=None)` draws devices `a` and `b` with `fingers` units each in ABBA blocks, so `fingers` must be even.
+`mirror(layout, kind, w, l, units, dummies=1, centre=None, name=None)` draws a row of equal `mos` units. You give `units` as a dict of one lowercase letter per device and its unit count, such as `{"a": 1, "b": 8}`. The order comes from `interleave(units, centre)`, which mirrors half of each device's units about the row centre and puts the odd units in the middle. It gives `DbbbbabbbbD` for `{"a": 1, "b": 8}` and `DabbaD` for `{"a": 2, "b": 2}`. When several devices have an odd count, only one of them can sit on the centre. Name it as `centre`, and it takes the middle place while the other odd units flank it. If that leaves the middle block even, a dummy closes it, so `{"a": 1, "b": 8, "c": 1}` with centre `a` gives `DbbbbcaDbbbbD`. The centre device must have an odd count. `pair(layout, kind, w, l, fingers=2, dummies=1, name=None)` draws devices `a` and `b` with `fingers` units each in ABBA blocks, so `fingers` must be even.
 
 | Pin | Boxes |
 | --- | --- |
@@ -75,6 +75,56 @@ At `w` = 0.5 um the serpentines take the areas below, counted from the bounding 
 The tie Activ is 0.30 um wide. The Metal1 covers it and reaches the outer edge, so the cell's top edge is Metal1. Each ring has two pin boxes, at the top-left and top-right corners, outside the x-range of `inner`. Outside the ring you keep N+ Activ 0.31 um (NW.d) and substrate ties 0.24 um (NW.f) away from the NWell of `ring_nwell`. You can nest a `ring_nwell` in a `ring_sub` by passing the NWell ring's bounding box as `inner`.
 
 A ring ties only what lies within 20 um of it (LU.a and LU.b). For an `inner` wider than about 40 um, add more ties inside.
+
+## Channel router
+
+A `Channel` is a horizontal band of Metal3 tracks between two rows of parts, one track for each net. Each pin of the row below reaches its track with a Metal2 stub that goes straight up. Each pin of the row above gets a via stack up to Metal3 on the pin and a Metal4 stub that goes straight down to its track. The two sets of stubs are on different metals, so they never meet, whatever the order of the tracks. Because every part keeps its pins on its top edge, you place the row below as it is and flip the row above so that its pins face down.
+
+You route a channel in three steps. Make a `Channel` with its pins, call `assign()` to give each net a track, and call `wire(cell, channel)` to draw the stubs, vias and tracks into a cell. `assign()` stacks the tracks from the bottom up, in the order of the leftmost point that each net must reach. After it, `top()` gives the upper edge of the channel, where the pins of the row above must start.
+
+| Field | Meaning |
+| --- | --- |
+| `name` | the channel's name, used in error messages |
+| `bottom` | the lower edge in dbu, at or above the top of every pin below |
+| `below` | the pins of the row below, a list of pairs of a Metal1 `db.Box` in dbu and a net name |
+| `above` | the pins of the row above in the same form, each at or above `top()` |
+| `extra` | a dict from net name to a list of x in dbu that the net's track must also reach |
+| `tracks` | a dict from net name to the y of its track in dbu, filled by `assign()` |
+
+The channel is 1.86 um high for one net and 0.50 um higher for each further net. An empty channel keeps the 1.86 um, and `wire()` draws nothing for it. Use `extra` for a net that leaves the channel where no pin is, such as a column where a riser joins a second channel.
+
+| Size | Value |
+| --- | --- |
+| `WIRE`, the width of stubs and tracks | 0.26 um |
+| `VIA`, the side of every via | 0.19 um |
+| `PITCH`, the track pitch | 0.50 um |
+| `MARGIN`, from the channel edge to the outer track | 0.80 um |
+| `PAD_LENGTH`, the Metal2 and Metal3 pads on a pin and the shortest track | 0.60 um |
+
+Three helpers draw the wiring that joins channels to each other and to the outside.
+
+| Helper | Draws |
+| --- | --- |
+| `riser(cell, x, bottom, top)` | a Metal4 column at `x` from the track at `bottom` to the track at `top`, with a Via3 on each |
+| `drop(cell, x, track)` | a Via2, a Metal2 pad and a Via1 from a track down to Metal1 |
+| `label(cell, net, x, track)` | a Metal3 pin box and text for a port on its track |
+
+The sizes and the helpers live in `dasher_quartz.primitives.channel`, and `Channel`, `wire`, `riser`, `drop` and `label` are also exported from `dasher_quartz.primitives`. If you want the shapes without drawing them, `channel.plan()` returns each one as a layer name, a box and a net, with the x points of each track.
+
+### Refused channels
+
+`assign()` raises `ValueError` for input it can't read, and `wire()` raises it for every situation in the table below. `wire()` checks everything before it draws, so a refused channel leaves the cell untouched. Each message names the channel and the nets involved.
+
+| Situation | Why it is refused |
+| --- | --- |
+| a pin box that is not a non-empty `db.Box`, a net name that is not a non-empty string, or an `extra` point or track that is not an integer | the router can't read it |
+| a net without a track, or a track for a net that no pin or point needs | `assign()` was not called after the pins changed |
+| pins of two nets that touch | the pins are already shorted on Metal1 |
+| a pin below that reaches above `bottom`, or a pin above that reaches below `top()` | a stub would run the wrong way or a pad would land on a track |
+| shapes of two nets that meet on Metal2, Metal3 or Metal4 | the nets would cross, for example two stubs on one side at the same x |
+| shapes of two nets closer than 0.21 um on one of those metals | the space rule (M2.b, M3.b, and the same value on Metal4) would fail |
+
+On one side, keep the x-centres of pins of different nets at least 0.50 um apart, as every part does. A stub below and a stub above may share an x, since they are on different metals. The check covers only what `wire()` draws, so keep the shapes of `riser`, `drop` and `label` clear of other nets yourself.
 
 ## Checks
 
