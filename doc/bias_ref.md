@@ -69,7 +69,7 @@ On the PTAT gate line, xmn1 takes the middle place and the eight units of xmn2 s
 
 ## Results
 
-The figures below are those that `signoff run signoff/xo32k.toml` printed when `.ci/run` ran in a clean clone of commit d24b33e with an empty HOME, from the extracted layout at the three locked corners. The run ended SIGNOFF OPEN with drc, lvs and pex passing and every bias_ref row met. The runs of commits 94120b4 and 4c8251d had printed the same figures.
+The figures below are those that `signoff run signoff/xo32k.toml` printed when `.ci/run` ran in a clean clone of commit 2db642b with a stripped PATH and an empty HOME, from the extracted layout at the three locked corners. The run ended SIGNOFF OPEN with drc, lvs and pex passing and every bias_ref row met. The same run with the normal environment printed the same figures. The start-up times and the mismatch samples differ a little from the earlier runs of d24b33e. The only change to the drawn block since then is the PTAT line order, which now puts xmn1 on the row centre and adds one dummy.
 
 | Figure | tt | ss_cold | ff_hot | Row |
 |---|---|---|---|---|
@@ -80,21 +80,21 @@ The figures below are those that `signoff run signoff/xo32k.toml` printed when `
 | buf output, nA | 16.44 | 15.06 | 16.19 | 12.5 to 20.8 |
 | Own VDD current, nA | 51.5 | 38.9 | 64.9 | at most 75 |
 | Flat current change from 1.08 V to 1.32 V, % | 0.48 | 0.39 | 0.68 | -5 to 5 |
-| Start-up to 90 %, us | 35.8 | 64.2 | 25.1 | at most 1000 |
+| Start-up to 90 %, us | 36.6 | 65.8 | 25.4 | at most 1000 |
 | ceiling_track | 0.990 | 0.990 | 0.991 | 0.9 to 1.1 |
 
-The own VDD current is the supply current less what the two G2 sources deliver. The layout area is 28,133 um2. `make latchup` finds every N+ Activ point within 14.22 um of the substrate ring, against the 20 um of LU.b, with the ceiling row the farthest.
+The own VDD current is the supply current less what the two G2 sources deliver. The layout area is 29,797 um2. `make latchup` finds every N+ Activ point within 14.22 um of the substrate ring, against the 20 um of LU.b, with the ceiling row the farthest.
 
 The same run simulated 30 mismatch samples with fixed seeds at tt.
 
 | Figure | Least | Greatest | Mean | Sigma | Row |
 |---|---|---|---|---|---|
-| Flat current at g1a, nA | 15.25 | 17.69 | 16.70 | 0.65 | 12.5 to 20.8 |
-| G2 output a, nA | 13.43 | 17.14 | 15.35 | 0.98 | 12.5 to 20.8 |
-| G2 output b, nA | 13.26 | 17.03 | 15.23 | 1.03 | 12.5 to 20.8 |
-| Own VDD current, nA | 47.2 | 55.3 | 51.2 | 2.3 | at most 75 |
+| Flat current at g1a, nA | 14.53 | 18.38 | 16.80 | 0.83 | 12.5 to 20.8 |
+| G2 output a, nA | 13.82 | 17.47 | 15.15 | 0.80 | 12.5 to 20.8 |
+| G2 output b, nA | 13.58 | 17.29 | 15.28 | 0.85 | 12.5 to 20.8 |
+| Own VDD current, nA | 47.5 | 59.2 | 51.8 | 2.7 | at most 75 |
 
-Within one sample the two G2 outputs differ by up to 1.1 nA, with a sigma of 0.51 nA, because each comes from its own four PMOS units. The core will see that difference as a DC offset between its pins.
+Within one sample the two G2 outputs differ by up to 0.85 nA, with a sigma of 0.43 nA, because each comes from its own four PMOS units. The core will see that difference as a DC offset between its pins.
 
 The unit tests in `tests/test_bias_ref.py` simulate the schematic directly. At tt the PTAT current of 14.4 nA lies 10 % above the hand figure n U_T ln(8) / R of 13.1 nA, with n = 1.36 from the operating point of xmn2 and R from the kit's rppd model. At ff_hot the weakest mirror diode, xmnf, has 148 mV of V_GS against 124 mV for 4 U_T, and the start-up switch leaks 25 pA.
 
