@@ -8,7 +8,7 @@ import klayout.db as db
 from .. import kit
 from .latchup import open_layout
 
-# Conductors from diffusion and poly up to Metal4, each with the cut above it
+# Cuts and metals above poly and diffusion, from the bottom up
 STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 
 
@@ -93,9 +93,9 @@ def row_devices(layout_or_path, top_name, row_name):
         raise ValueError(f"the layout has no cell named {row_name!r}")
 
     # Find the row's placements in the top cell
-    top = layout.cell(top_name) if layout.has_cell(top_name) else None
-    if top is None:
+    if not layout.has_cell(top_name):
         raise ValueError(f"the layout has no cell named {top_name!r}")
+    top = layout.cell(top_name)
     places = [inst.bbox() for inst in top.each_inst() if inst.cell.name == row_name]
     if len(places) != 1:
         raise ValueError(f"{row_name} is placed {len(places)} times in {top_name}")
