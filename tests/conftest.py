@@ -5,22 +5,41 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from dasher_quartz import kit
+from dasher_quartz.primitives import Part
 
 ROOT = Path(__file__).resolve().parents[1]
 FAULTS = ROOT / "tests" / "faults"
 
 
-def draw(tree, cell, output, klayout="klayout"):
+def draw(tree, cell, output):
     """Run a source tree's GDS build with the klayout binary, as make does."""
     library = kit.pdk_root() / "libs.tech" / "klayout"
-    command = [klayout, "-zz", "-r", str(Path(tree) / "scripts" / "build_gds.py"),
+    command = ["klayout", "-zz", "-r", str(Path(tree) / "scripts" / "build_gds.py"),
                "-rd", f"cell={cell}", "-rd", f"output={output}"]
     print("running", " ".join(command))
     return subprocess.run(command, capture_output=True, text=True, timeout=600,
                           env=dict(os.environ, KLAYOUT_PATH=str(library)))
+
+
+def shifted(layout, part, key, distance):
+    """A copy of a row whose units of one device sit a distance in dbu to the right."""
+    cell = layout.create_cell(layout.unique_cell_name(f"{part.cell.name}_shifted"))
+    cell.copy_tree(part.cell)
+    pitch = part.info["pitch"]
+    moved = 0
+    for instance in list(cell.each_inst()):
+        index = instance.trans.disp.x // pitch
+        if part.info["order"][index] == key:
+            instance.transform(db.Trans(distance, 0))
+            moved += 1
+    assert moved == part.info["order"].count(key)
+    pins = {name: [box.moved(distance, 0) if name.startswith(f"{key}.") else box for box in boxes]
+            for name, boxes in part.pins.items()}
+    return Part(cell, pins, dict(part.info))
 
 
 def copy_tree(folder):

@@ -5,37 +5,31 @@ from fractions import Fraction
 import klayout.db as db
 import pytest
 
+from conftest import shifted
 from dasher_quartz import kit
 from dasher_quartz.checks import centroid
 from dasher_quartz.primitives import Channel, row, wire
 
 
-def wired(order, name="top", shift=None):
+def wired(order, shift=None):
     """A row in a top cell with each device's pins joined by a channel, one device's units moved by shift."""
     layout = kit.new_layout()
     part = row(layout, "nmos", 1.0, 0.5, order, name="row")
     if shift:
-        key, distance = shift
-        for instance in list(part.cell.each_inst()):
-            if part.info["order"][instance.trans.disp.x // part.info["pitch"]] == key:
-                instance.transform(db.Trans(distance, 0))
-    top = layout.create_cell(name)
+        part = shifted(layout, part, *shift)
+    top = layout.create_cell("top")
     top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans()))
 
     # Join every terminal of a device, and every dummy terminal to one net
-    pins = []
-    for label, boxes in part.pins.items():
-        for box in boxes:
-            moved = shift and label.startswith(f"{shift[0]}.")
-            pins.append((box.moved(shift[1], 0) if moved else box, label))
+    pins = [(box, label) for label, boxes in part.pins.items() for box in boxes]
     channel = Channel("join", bottom=part.cell.bbox().top + 1000, below=pins)
     channel.assign()
     wire(top, channel)
     return layout, part
 
 
-def offsets(layout):
-    found = centroid.row_devices(layout, "top", "row")
+def offsets(layout, part):
+    found = centroid.row_devices(layout, "top", part.cell.name)
     for device, offset in zip(found.devices, found.offsets()):
         print(f"  {len(device.gates)} gates, diode {device.diode()}: {offset} dbu")
     return found
@@ -43,16 +37,16 @@ def offsets(layout):
 
 @pytest.mark.parametrize("order", ["DabbaD", "DbaabD", "DababbabaD"])
 def test_common_centroid_row_is_exact(order):
-    layout, _ = wired(order)
-    found = offsets(layout)
+    layout, part = wired(order)
+    found = offsets(layout, part)
     assert len(found.devices) == 3
     assert all(offset == 0 for offset in found.offsets())
 
 
 @pytest.mark.parametrize("key", ["a", "b"])
 def test_one_dbu_shift_is_seen(key):
-    layout, _ = wired("DabbaD", shift=(key, 1))
-    found = offsets(layout)
+    layout, part = wired("DabbaD", shift=(key, 1))
+    found = offsets(layout, part)
     moved = [offset for device, offset in zip(found.devices, found.offsets()) if offset != 0]
     assert moved == [1]
 
@@ -60,7 +54,7 @@ def test_one_dbu_shift_is_seen(key):
 @pytest.mark.parametrize("order", ["DbabaD", "DababD"])
 def test_one_pitch_shift_is_seen_in_either_order(order):
     layout, part = wired(order)
-    found = offsets(layout)
+    found = offsets(layout, part)
     half = Fraction(part.info["pitch"], 2)
     live = sorted((device for device in found.devices if not device.diode()), key=lambda device: device.gates[0].left)
     assert len(live) == 2

@@ -6,6 +6,7 @@ import math
 import klayout.db as db
 import pytest
 
+from conftest import shifted
 from dasher_quartz import kit
 from dasher_quartz.primitives import (
     Part,
@@ -272,23 +273,6 @@ def test_pair_centroids_match(layout, kind, fingers):
     assert centroid_offset(part) == 0
     assert centroid_offset(part, "b", "a") == 0
     check_conventions(part)
-
-
-def shifted(layout, part, key, distance):
-    """A copy of a row whose units of one device sit a distance in dbu to the right."""
-    cell = layout.create_cell(layout.unique_cell_name(f"{part.cell.name}_shifted"))
-    cell.copy_tree(part.cell)
-    pitch = part.info["pitch"]
-    moved = 0
-    for instance in list(cell.each_inst()):
-        index = instance.trans.disp.x // pitch
-        if part.info["order"][index] == key:
-            instance.transform(db.Trans(distance, 0))
-            moved += 1
-    assert moved == part.info["order"].count(key)
-    pins = {name: [box.moved(distance, 0) if name.startswith(f"{key}.") else box for box in boxes]
-            for name, boxes in part.pins.items()}
-    return Part(cell, pins, dict(part.info))
 
 
 @pytest.mark.parametrize("fingers", [2, 4])

@@ -111,14 +111,14 @@ def parse(text, figures=()):
             continue
 
         # Read the value, then any at=, targ= or trig= pairs after it
-        words = match.group(2).split()
-        tail = words[1:]
-        readable = (words and number(words[0]) is not None and len(tail) % 2 == 0
+        words = match.group(2).split() or [""]
+        value, tail = number(words[0]), words[1:]
+        readable = (value is not None and len(tail) % 2 == 0
                     and all(word in MEASURE_WORDS for word in tail[0::2])
                     and all(number(word) is not None for word in tail[1::2]))
         if not readable:
             raise SpiceError(f"ngspice output line {index}: cannot read {line.strip()!r}")
-        values[match.group(1)] = number(words[0])
+        values[match.group(1)] = value
 
     if not values:
         raise SpiceError("ngspice printed no values")
