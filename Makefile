@@ -5,12 +5,16 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := bias_ref
+CELLS := bias_ref xo_ccap
+# Cells with diffusion, which LU.b judges
+LATCHUP_CELLS := bias_ref
+# Cells with matched groups declared beside their generators
+CENTROID_CELLS := xo_ccap
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src -name '*.py') scripts/build_gds.py
 CONFIG := signoff/xo32k.toml
 
-.PHONY: all gds latchup signoff unit test versions clean
+.PHONY: all gds latchup centroid signoff unit test versions clean
 
 # Remove a half-written target when its recipe fails
 .DELETE_ON_ERROR:
@@ -27,11 +31,17 @@ build/gds/%.gds: $(SOURCES)
 
 # Check substrate tie distance, which the kit deck checks only loosely
 latchup: gds
-	@for cell in $(CELLS); do \
+	@for cell in $(LATCHUP_CELLS); do \
 		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.latchup build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
-signoff: gds latchup
+# Hold each declared matched group to its array's centre
+centroid: gds
+	@for cell in $(CENTROID_CELLS); do \
+		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.centroid build/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+signoff: gds latchup centroid
 	signoff run $(CONFIG)
 
 unit:
@@ -44,7 +54,7 @@ versions:
 
 test: versions gds
 	PYTHONPATH=src $(PYTHON) -m pytest -v tests
-	$(MAKE) latchup
+	$(MAKE) latchup centroid
 	signoff run $(CONFIG)
 
 clean:

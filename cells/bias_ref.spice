@@ -1,5 +1,5 @@
 * bias_ref: nA current reference and bias tree
-* Written by scripts/bias_ref_netlist.py from src/dasher_quartz/blocks/bias_ref_devices.py
+* Written by scripts/schematics.py from src/dasher_quartz/blocks/bias_ref_devices.py
 
 .subckt bias_ref vdd vss g1a g1b g2a g2b loopa loopb reg buf regulated
 xmn1_1 nbias nbias mn1_1 vss sg13_lv_nmos w=0.3u l=20u ng=1

@@ -33,6 +33,18 @@ LAYERS = {
     "Metal3.text": (30, 25),
     "Via3": (49, 0),
     "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.pin": (67, 2),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.pin": (126, 2),
+    "TopMetal1.text": (126, 25),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "Substrate": (40, 0),
@@ -88,6 +100,10 @@ RULES = {
     "LU.d": 6.0,        # NWell tie Activ beyond Cont
     "LU.d1": 6.0,       # substrate tie Activ beyond Cont
 }
+
+# cap_cmim densities of the typical corner, in F/m2 and F/m
+CMIM_AREA = 1.5e-3
+CMIM_PERIMETER = 40e-12
 
 
 class KitError(RuntimeError):

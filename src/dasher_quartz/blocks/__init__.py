@@ -1,7 +1,10 @@
 """Blocks of xo32k, each a function that draws a cell."""
 
-from . import bias_ref
+from . import bias_ref, xo_ccap
 
-BLOCKS = {"bias_ref": bias_ref.build}
+BLOCKS = {"bias_ref": bias_ref.build, "xo_ccap": xo_ccap.build}
 
-__all__ = ["BLOCKS", "bias_ref"]
+# Matched groups that the centroid check holds in each block, as its command-line specs
+CENTROIDS = {"xo_ccap": xo_ccap.CENTROIDS}
+
+__all__ = ["BLOCKS", "CENTROIDS", "bias_ref", "xo_ccap"]

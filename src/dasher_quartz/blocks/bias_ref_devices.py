@@ -139,7 +139,7 @@ def netlist():
     """Schematic of bias_ref as SPICE text."""
     lines = [
         "* bias_ref: nA current reference and bias tree",
-        "* Written by scripts/bias_ref_netlist.py from src/dasher_quartz/blocks/bias_ref_devices.py",
+        "* Written by scripts/schematics.py from src/dasher_quartz/blocks/bias_ref_devices.py",
         "",
         f".subckt bias_ref {' '.join(PORTS)}",
     ]

@@ -1,5 +1,6 @@
 """Layout primitives for SG13G2."""
 
+from .capacitors import CapGroup, cap_array, unit_capacitance, unit_side
 from .channel import Channel, drop, label, riser, wire
 from .part import Part
 from .resistors import count_squares, serpentine
@@ -7,8 +8,10 @@ from .rings import ring_gaps, ring_nwell, ring_sub, untied_sides
 from .transistors import centroid_offset, interleave, mirror, mos, pair, row, unit_order
 
 __all__ = [
+    "CapGroup",
     "Channel",
     "Part",
+    "cap_array",
     "centroid_offset",
     "count_squares",
     "drop",
@@ -23,7 +26,9 @@ __all__ = [
     "ring_sub",
     "row",
     "serpentine",
+    "unit_capacitance",
     "unit_order",
+    "unit_side",
     "untied_sides",
     "wire",
 ]

@@ -7,11 +7,12 @@ dasher-quartz is a Python library of klayout.db layout primitives and blocks for
 | Part | Where | State |
 | --- | --- | --- |
 | Kit layers, rules and PCell access | `src/dasher_quartz/kit.py` | built |
-| Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings, channel router | `src/dasher_quartz/primitives/` | built, see its README |
-| bias_ref, the nA current reference and bias tree | device table `src/dasher_quartz/blocks/bias_ref_devices.py`, which `scripts/bias_ref_netlist.py` writes into `cells/bias_ref.spice`, and layout `src/dasher_quartz/blocks/bias_ref.py` | drawn and signed off to SIGNOFF OPEN, see `doc/bias_ref.md` |
+| Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings, channel router, common-centroid cap_cmim array | `src/dasher_quartz/primitives/` | built, see its README |
+| bias_ref, the nA current reference and bias tree | device table `src/dasher_quartz/blocks/bias_ref_devices.py`, which `scripts/schematics.py` writes into `cells/bias_ref.spice`, and layout `src/dasher_quartz/blocks/bias_ref.py` | drawn and signed off to SIGNOFF OPEN, see `doc/bias_ref.md` |
+| xo_ccap, the four coupling capacitors of the oscillator core | generator `src/dasher_quartz/blocks/xo_ccap.py`, which `scripts/schematics.py` also writes into `cells/xo_ccap.spice` | drawn and signed off to SIGNOFF OPEN, see `doc/xo_ccap.md` |
 | Loop gain by Tian's double injection, on any netlist of a cell | `src/dasher_quartz/loopgain.py`, used by the bench `benches/refloop.py` | built |
 | Substrate tie distance check, LU.b | `src/dasher_quartz/checks/latchup.py` | built, run by `make latchup` on every block |
-| Gate centroids of a drawn row, traced by their nets | `src/dasher_quartz/checks/centroid.py` | built for transistor rows and used by the layout tests, the cap_cmim array still to come |
+| Centroid check of cap_cmim arrays and transistor rows, traced by their nets | `src/dasher_quartz/checks/centroid.py` | built, run by `make centroid` on every block that declares its groups, see `doc/xo_ccap.md` |
 | Pierce and symmetric-driver analysis, nodal core model, gm/ID tables and sizing | `src/dasher_quartz/analysis/` | built, see `doc/analysis.md` |
 | Crystal models for the benches, with their measurement | `models/xtal.spice`, `src/dasher_quartz/crystal.py` | built, see `doc/crystal.md` |
 | Oscillator core, regulator, clock buffer, top block | | not built yet |
@@ -39,9 +40,9 @@ From the project's root, two commands do all the work on a fresh machine.
 | Command | What it does |
 | --- | --- |
 | `make` | builds every layout from source into `build/gds/` and runs `signoff run signoff/xo32k.toml` |
-| `make test` | builds the layouts, runs the unit tests and the LU.b check, and then runs the whole `signoff run` |
+| `make test` | builds the layouts, runs the unit tests, the LU.b check and the centroid check, and then runs the whole `signoff run` |
 
-`make unit` runs only the unit tests, and `make latchup` only the LU.b check. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. A point exactly 20 um from a tie passes. The check prints the farthest N+ Activ point of the block and of each failing region, with its distance in um. `make gds` fails when a cell is unknown or when KLayout leaves no layout or an empty one.
+`make unit` runs only the unit tests, `make latchup` only the LU.b check and `make centroid` only the centroid check. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. A point exactly 20 um from a tie passes. The check prints the farthest N+ Activ point of the block and of each failing region, with its distance in um. `make gds` fails when a cell is unknown or when KLayout leaves no layout or an empty one.
 
 `make test` first prints the versions of the `klayout` binary, which draws the layouts, and of the Python module, which the tests read them with. A test compares the binary's GDS with the module's own drawing layer by layer, so a drift between the two shows.
 
@@ -51,7 +52,7 @@ From the project's root, two commands do all the work on a fresh machine.
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`, which is the state while the oscillator is being built. SIGNOFF FAIL means that a check failed that is not on the list, and CI fails with it.
 
-The specification is `signoff/xo32k.limits.toml`. It is a locked copy, and so is `signoff/pending`. Rows leave the pending list only as their parts are met, and its general `miss:*` row is narrowed to one row for each test case that fails today. Such a test is marked as an expected failure that must keep failing, so CI notices when it starts to pass. The project's own rows for bias_ref and its bench are in `signoff/xo32k.toml`.
+The specification is `signoff/xo32k.limits.toml`. It is a locked copy, and so is `signoff/pending`. Rows leave the pending list only as their parts are met, and its general `miss:*` row is narrowed to one row for each test case that fails today. Such a test is marked as an expected failure that must keep failing, so CI notices when it starts to pass. The project's own rows for bias_ref, xo_ccap and their benches are in `signoff/xo32k.toml`, with the planted faults that signoff must catch.
 
 ## Layout of the repository
 

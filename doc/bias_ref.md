@@ -2,7 +2,7 @@
 
 bias_ref is the nA current reference and bias tree of xo32k. A weak-inversion PTAT beta multiplier sets a core current that follows absolute temperature and the rppd corner, and two NMOS gate lines copy that current to the outputs at fixed ratios. The regulated line feeds the clamp generators G1 and G2 of both driver pairs, and the amplitude regulator pulls current out of it. The unregulated line feeds the two pin loops, the regulator's own bias and the clock buffer, so their bias stays put while the regulator acts. Every output is therefore a fixed multiple of the PTAT current, which holds the drivers' gm over temperature and does not follow the MOS corner.
 
-The device table is `src/dasher_quartz/blocks/bias_ref_devices.py`. `python3 scripts/bias_ref_netlist.py` writes it out as the schematic `cells/bias_ref.spice`, so the schematic is generated and you change the table, never the netlist. `make` draws the layout from `src/dasher_quartz/blocks/bias_ref.py` into `build/gds/bias_ref.gds`, and that generator takes every device size from the same table.
+The device table is `src/dasher_quartz/blocks/bias_ref_devices.py`. `python3 scripts/schematics.py bias_ref` writes it out as the schematic `cells/bias_ref.spice`, so the schematic is generated and you change the table, never the netlist. `make` draws the layout from `src/dasher_quartz/blocks/bias_ref.py` into `build/gds/bias_ref.gds`, and that generator takes every device size from the same table.
 
 ## Ports
 

@@ -4,7 +4,7 @@
 
 Each primitive draws one part into a layout that you made with `kit.new_layout()` and returns a `Part`. The part's `cell` holds the kit PCell instances and the shapes drawn around them. Its `pins` map each terminal name to a list of Metal1 boxes in dbu, in the part cell's coordinates. Its `info` records the sizes and layout facts that the part was drawn from.
 
-Parts draw on Metal1 and below. They add no Metal2, no vias, no text and no pin labels of their own. The kit PCells inside them still carry their own marker text and Metal1 pin shapes.
+The transistors, resistors and rings draw on Metal1 and below. They add no Metal2, no vias, no text and no pin labels of their own. The capacitor array is the exception, with wiring of its own up to TopMetal1. The kit PCells inside them still carry their own marker text and Metal1 pin shapes.
 
 Every pin box follows the same rules, so you can route each one with a Metal2 stub that goes straight up to a Metal3 track.
 
@@ -15,7 +15,7 @@ Every pin box follows the same rules, so you can route each one with a Metal2 st
 | Size | at least 0.30 um by 0.30 um, which holds a 0.19 um Via1 with its enclosure |
 | Spacing | x-centres of any two pin boxes of a part at least 0.50 um apart |
 
-The transistor parts and the serpentine put the bottom-left corner of their bounding box at (0, 0). The rings are drawn in your coordinates, so you place a ring cell at the origin of the cell that holds what it encloses.
+The transistor parts, the serpentine and the capacitor array put the bottom-left corner of their bounding box at (0, 0). The rings are drawn in your coordinates, so you place a ring cell at the origin of the cell that holds what it encloses.
 
 ## Transistors
 
@@ -137,6 +137,48 @@ Metal3 that you draw yourself beyond a track's ends is not part of its span, so 
 | shapes of two nets closer than 0.21 um on one of those metals | the space rule (M2.b, M3.b, and the same value on Metal4) would fail |
 
 On one side, keep the x-centres of pins of different nets at least 0.50 um apart, as every part does. A stub below and a stub above may share an x, since they are on different metals. The check covers only what `wire()` draws, so keep the shapes of `riser`, `drop` and `label` clear of other nets yourself.
+
+## Capacitor arrays
+
+`cap_array(layout, groups, side, order, dummy="vss", name=None)` draws a common-centroid array of square `cmim` PCell units with a ring of dummy units around it, and wires every plate. Unlike the other parts, it draws its own wiring up to TopMetal1 and returns pins on Metal3, Metal4 or Metal5, so you place it and label its pins without routing it.
+
+| Argument | Meaning |
+| --- | --- |
+| `groups` | a dict from a lowercase letter to a `CapGroup(name, top, bottom, units)`, which names the capacitor, the nets of its top and bottom plates and its unit count |
+| `side` | the MIM side of one unit, 6 um to 70 um on the 5 nm grid |
+| `order` | the rows of letters, top row first, such as `["abcd", "dcba"]`, with an even number of rows of one length |
+| `dummy` | the net of the dummy ring, which is also the net of the shield tracks |
+
+`unit_side(capacitance)` gives the side of a unit for a capacitance in farad, from the kit's 1.5 fF/um² and 0.04 fF/um of edge, on a 10 nm step. `unit_capacitance(side)` gives the capacitance back. A 0.25 pF unit is 12.86 um wide.
+
+### Plates and channels
+
+The top plate is the TopMetal1 of the PCell above the MIM, and the bottom plate is its Metal5. Each live unit takes its top plate out through a TopMetal1 strap and a TopVia1 onto a Metal5 landing, and its bottom plate through a Metal5 stub. A Metal5 stub and a Via4 then reach a Metal4 track in the channel beside the row. Counted from the bottom, even rows take their top plates up and their bottom plates down, and odd rows the other way round. So every channel holds either top-plate tracks or bottom-plate tracks, never both, and the strap of a unit never crosses a track of its own bottom net.
+
+| Layer | Use |
+| --- | --- |
+| TopMetal1 | top plates and the straps out of them, 1.64 um wide |
+| Metal5 | bottom plates, stubs, TopVia1 landings and the bridges between dummies |
+| Metal4 | tracks and shields, 0.30 um wide on a 0.60 um pitch |
+| Metal3 | straps that join a net's tracks in several channels, in the side margins |
+
+Every net lies between two shield tracks on the dummy net, so no track of one group runs beside a track of another. Every track runs across the whole cell, so all nets have the same track length. Within a channel the nets are sorted by name, so in the two outer channels each bottom net lies far from one row and near the other. For an order that is its own image under a half turn, such as `["abcd", "dcba"]`, every group then has the same wiring length, and `info["wiring"]` gives that length in um for each net.
+
+### Dummy ring
+
+The dummies have the size of a live unit and stand at the same pitch, so every live unit has a unit of the same size on each side. Each dummy ties its top plate to its own bottom plate through a TopMetal1 strap and a TopVia1 on its outer side. Metal5 bridges join neighbouring dummies, and the shield tracks reach the bridges of both dummy columns through Via4.
+
+### Pins and info
+
+| Pin | Layer | Where |
+| --- | --- | --- |
+| a net in one channel | Metal4 | the left end of its track |
+| a net in several channels | Metal3 | its strap in a side margin |
+| the dummy net | Metal5 | the top-left corner of the top-left dummy |
+
+`info` holds `order`, `groups`, `side` in um, `unit_capacitance` in farad, `units` as a list of the letter (None for a dummy) and MIM box of every unit, `pitch` in x, `channels` with the nets of each channel from the bottom up, `tracks` and `shields` with their y, `wiring`, `pin_layers` and `size` in dbu.
+
+A group keeps its name and nets, so the same top net may not serve two groups, and the dummy net may not be a plate net. You get a `ValueError` for letters that are not single lowercase ones, unit counts that disagree with the order, an odd row count, rows of different lengths, and a side off its range or off the 5 nm grid.
 
 ## Checks
 
