@@ -17,7 +17,7 @@ afterwards. R23 comes from the nodal model of the analysis module. R15 to R17
 come from a second reading of the plan, and their figures are hand estimates
 that nothing has simulated yet. R24 to R36 are the findings B1 to B13 of the
 second round of the design review, on the drawn reference and the core's bias,
-in the same order. Each failing case is told as it stood before the fix. R22
+in the same order. R37 comes from the drawn coupling capacitors. Each failing case is told as it stood before the fix. R22
 went with the flat branch. R21 is fixed on the schematic, but the extracted
 netlist still misses at ss_cold (R26), and R23 has no fix yet.
 
@@ -148,8 +148,10 @@ Findings
        net.
      - low
      - The ``cmim_plate_open`` patch removes every Vmim via of one unit.
-     - A test that the patched layout's top plate is open, before the LVS catch
-       counts, not built yet.
+     - ``test_plate_open_fault_leaves_one_top_plate_open`` in
+       ``tests/test_capacitors.py`` traces the patched xo_ccap and finds the
+       unit's MIM on no TopMetal1 and no label. The ``[[fault]]`` entry
+       ``cmim_plate_open`` must then fail lvs of xo_ccap in ``signoff run``.
    * - R10 The efficiency stretch row can be neither met nor measured
      - At 275 mV a pin, the efficiency of about 2 V_b / V_p given in "A 4.2-MHz
        Quartz Oscillator for Watch Applications", section 4, is 0.46 at 1.2 V
@@ -488,6 +490,16 @@ Findings
        every corner.
      - The core study's loop pole and settling time at the three corners,
        not built yet.
+   * - R37 The coupling-capacitor array is larger than its area estimate
+     - The drawn xo_ccap, four 0.5 pF capacitors of two 12.86 um units each in
+       a ring of 16 dummy units, with every track between two shields, is
+       90.66 um by 70.62 um, 6,402 um2 against the 4,500 um2 of the area
+       table. The dummy ring alone takes two thirds of the units.
+     - low
+     - None yet. With bias_ref 3,128 um2 over its own estimate, the table
+       comes to about 54,000 um2 against the 60,000 um2 limit.
+     - Locked row ``area`` on the drawn xo32k, not built yet, and the
+       ``xo_ccap.area_um2`` figure of ``signoff run``.
 
 Runs
 ----

@@ -164,6 +164,14 @@ def test_every_group_has_the_same_wiring_length():
     assert len(tops) == 1
     assert len(bottoms) == 1
 
+    # Add up gna by hand: two TopMetal1 straps of 2.84 um, the lower unit's Metal5 stub from its
+    # landing 0.30 um above the plate to the track 1.05 um above it, the upper unit's from 0.30 um
+    # below its plate to the same track 5.70 um - 1.05 um lower, and the track across the cell
+    width = part.info["size"][0] / 1000
+    lower = 1.05 + 0.15 - 0.30
+    upper = 5.70 - 0.30 - (1.05 - 0.15)
+    assert wiring["gna"] == pytest.approx(2 * 2.84 + lower + upper + width, abs=1e-9)
+
 
 def test_order_is_a_half_turn_image_of_itself():
     rotated = ["".join(reversed(line)) for line in reversed(xo_ccap.ORDER)]

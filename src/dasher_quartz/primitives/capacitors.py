@@ -18,6 +18,7 @@ TOP_VIA = 420           # TopVia1 side (TV1.a)
 TOP_VIA_BELOW = 100     # Metal5 around TopVia1 (TV1.c)
 TOP_VIA_ABOVE = 420     # TopMetal1 around TopVia1 (TV1.d)
 STRAP = 1640            # TopMetal1 width (TM1.a)
+LANDING = TOP_VIA + 2 * TOP_VIA_BELOW
 VIA = 190               # Via3 and Via4 side
 
 # Wiring, in dbu
@@ -119,19 +120,20 @@ def cap_array(layout, groups, side, order, dummy="vss", name=None):
 
     # Find the channels and the nets that each one carries
     # Channel k lies below active row k, and channel len(rows) above the last row.
-    by_letter = groups
     channels = [[] for _ in range(len(rows) + 1)]
     for index, line in enumerate(rows):
         up, down = index + 1, index
         top_channel, bottom_channel = (up, down) if index % 2 == 0 else (down, up)
         for letter in line:
-            group = by_letter[letter]
+            group = groups[letter]
             if group.top not in channels[top_channel]:
                 channels[top_channel].append(group.top)
             if group.bottom not in channels[bottom_channel]:
                 channels[bottom_channel].append(group.bottom)
-    # Sort the nets of every channel the same way up. A net then lies far from the lower
-    # outer row and near the upper one, so every bottom net gets the same stub length.
+
+    # Sort the nets of every channel the same way up. A bottom net near its row in the lower
+    # outer channel then lies far from its row in the upper one, and the other way round, so
+    # every bottom net gets the same stub length.
     for nets in channels:
         nets.sort()
 
@@ -187,8 +189,7 @@ def cap_array(layout, groups, side, order, dummy="vss", name=None):
 
     def wire(layer_name, box, net):
         add_box(cell, layer_name, box)
-        if net is not None:
-            wiring[net] += max(box.width(), box.height())
+        wiring[net] += max(box.width(), box.height())
 
     def via(layer_name, x, y):
         add_box(cell, layer_name, db.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
@@ -197,7 +198,7 @@ def cap_array(layout, groups, side, order, dummy="vss", name=None):
     for letter, column, row, mim in units:
         if letter is None:
             continue
-        group = by_letter[letter]
+        group = groups[letter]
         index = row - 1
         upward = index % 2 == 0
         top_channel, bottom_channel = (index + 1, index) if upward else (index, index + 1)
@@ -210,12 +211,14 @@ def cap_array(layout, groups, side, order, dummy="vss", name=None):
         track = tracks[(top_channel, group.top)]
         if upward:
             edge = mim.top + ENCLOSURE
-            landing = db.Box(strap_x - 310, edge + ISLAND_SPACE, strap_x + 310, edge + ISLAND_SPACE + 620)
+            landing = db.Box(strap_x - LANDING // 2, edge + ISLAND_SPACE, strap_x + LANDING // 2,
+                             edge + ISLAND_SPACE + LANDING)
             strap = db.Box(strap_x - STRAP // 2, mim.top - STRAP_INSET, strap_x + STRAP // 2,
                            landing.top - TOP_VIA_BELOW + TOP_VIA_ABOVE)
         else:
             edge = mim.bottom - ENCLOSURE
-            landing = db.Box(strap_x - 310, edge - ISLAND_SPACE - 620, strap_x + 310, edge - ISLAND_SPACE)
+            landing = db.Box(strap_x - LANDING // 2, edge - ISLAND_SPACE - LANDING, strap_x + LANDING // 2,
+                             edge - ISLAND_SPACE)
             strap = db.Box(strap_x - STRAP // 2, landing.bottom + TOP_VIA_BELOW - TOP_VIA_ABOVE,
                            strap_x + STRAP // 2, mim.bottom + STRAP_INSET)
         cut = landing.enlarged(-TOP_VIA_BELOW, -TOP_VIA_BELOW)
@@ -262,36 +265,25 @@ def cap_array(layout, groups, side, order, dummy="vss", name=None):
             pin_layers[net] = "Metal4"
 
     # Tie each dummy's top plate to its own bottom plate on its outer side
-    last_row, last_column = len(rows) + 1, columns + 1
+    last_row = len(rows) + 1
     for letter, column, row, mim in units:
         if letter is not None:
             continue
-        centre = mim.center()
-        if row in (0, last_row):
-            sign = -1 if row == 0 else 1
-            edge = mim.bottom if row == 0 else mim.top
-            near, far = edge + sign * TAB_VIA, edge + sign * (TAB_VIA + TOP_VIA)
-            cut = db.Box(centre.x - TOP_VIA // 2, min(near, far), centre.x + TOP_VIA // 2, max(near, far))
-            plate_edge = edge + sign * ENCLOSURE
-            tab = db.Box(cut.left - TOP_VIA_BELOW, min(plate_edge, far + sign * TOP_VIA_BELOW),
-                         cut.right + TOP_VIA_BELOW, max(plate_edge, far + sign * TOP_VIA_BELOW))
-            reach = far + sign * TOP_VIA_ABOVE
-            inner = edge - sign * STRAP_INSET
-            strap = db.Box(centre.x - STRAP // 2, min(reach, inner), centre.x + STRAP // 2, max(reach, inner))
+        across_rows = row in (0, last_row)
+        if across_rows:
+            sign, edge, middle = (-1, mim.bottom, mim.center().x) if row == 0 else (1, mim.top, mim.center().x)
         else:
-            sign = -1 if column == 0 else 1
-            edge = mim.left if column == 0 else mim.right
-            near, far = edge + sign * TAB_VIA, edge + sign * (TAB_VIA + TOP_VIA)
-            cut = db.Box(min(near, far), centre.y - TOP_VIA // 2, max(near, far), centre.y + TOP_VIA // 2)
-            plate_edge = edge + sign * ENCLOSURE
-            tab = db.Box(min(plate_edge, far + sign * TOP_VIA_BELOW), cut.bottom - TOP_VIA_BELOW,
-                         max(plate_edge, far + sign * TOP_VIA_BELOW), cut.top + TOP_VIA_BELOW)
-            reach = far + sign * TOP_VIA_ABOVE
-            inner = edge - sign * STRAP_INSET
-            strap = db.Box(min(reach, inner), centre.y - STRAP // 2, max(reach, inner), centre.y + STRAP // 2)
-        add_box(cell, "TopVia1", cut)
-        add_box(cell, "Metal5", tab)
-        add_box(cell, "TopMetal1", strap)
+            sign, edge, middle = (-1, mim.left, mim.center().y) if column == 0 else (1, mim.right, mim.center().y)
+
+        def outward(start, stop, half):
+            low, high = sorted((edge + sign * start, edge + sign * stop))
+            if across_rows:
+                return db.Box(middle - half, low, middle + half, high)
+            return db.Box(low, middle - half, high, middle + half)
+
+        add_box(cell, "TopVia1", outward(TAB_VIA, TAB_VIA + TOP_VIA, TOP_VIA // 2))
+        add_box(cell, "Metal5", outward(ENCLOSURE, TAB_VIA + TOP_VIA + TOP_VIA_BELOW, TOP_VIA // 2 + TOP_VIA_BELOW))
+        add_box(cell, "TopMetal1", outward(-STRAP_INSET, TAB_VIA + TOP_VIA + TOP_VIA_ABOVE, STRAP // 2))
 
     # Bridge neighbouring dummy plates with Metal5
     ring = {(column, row): mim for letter, column, row, mim in units if letter is None}

@@ -27,7 +27,7 @@ The array has two rows of four live units, top row first.
 | top | CcNA, CcPA, CcPB, CcNB |
 | bottom | CcNB, CcPB, CcPA, CcNA |
 
-Each capacitor's two units are images of each other under a half turn about the array centre, so every centroid falls on the centre. The left half mirrors the right half with the A and B sides exchanged, so CcNA and CcNB see the same surroundings, and so do CcPA and CcPB. The ring of 16 dummy units at the same size and pitch gives every live unit a unit-sized neighbour on each side. Each dummy has its plates tied together and to vss.
+Each capacitor's two units are images of each other under a half turn about the array centre, so every centroid falls on the centre. The left half mirrors the right half with the A and B sides exchanged, so CcNA and CcNB see the same surroundings, and so do CcPA and CcPB. CcNA and CcNB sit at the row ends beside the dummy columns, while CcPA and CcPB sit in the middle, so an N capacitor and a P capacitor do not see the same neighbours. The ring of 16 dummy units at the same size and pitch gives every live unit a unit-sized neighbour on each side. Each dummy has its plates tied together and to vss.
 
 ## Wiring
 
@@ -35,7 +35,7 @@ Between the two rows runs the channel of the four gate tracks on Metal4. Below a
 
 ## Results
 
-The figures below come from the ccap bench of `signoff run` on the extracted netlist, and from `make centroid`.
+The figures below come from commit e46172e. The CI run of that commit, `.ci/run` in a fresh clone, printed the tt capacitances, the match at all three corners, the stray and the centroid offsets through its `signoff run` and `make centroid`. The capacitances at ss_cold and ff_hot and the mismatch samples come from `signoff sim signoff/xo32k.toml ccap` and `signoff sim signoff/xo32k.toml ccap --samples 30` on the extracted netlist of the same commit.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -47,7 +47,7 @@ The figures below come from the ccap bench of `signoff run` on the extracted net
 | CcPA against CcPB, % | -0.013 | -0.012 | -0.014 |
 | XA to XB stray, fF | 3.41 | 3.41 | 3.41 |
 
-The kit's MIM corners move every unit by 10 %, and the extracted wiring adds about 2.7 fF to each capacitor at tt. Each unit of 12.86 um gives 250.13 fF from the kit's densities, and the schematic gives 0.50025 pF a capacitor, the same as that hand value. Each gate also carries about 32 fF (PMOS gates) to 34 fF (NMOS gates) to the shields and dummies, and under 0.5 fF to the pin of its own pair. The project rows `xo_ccap_ccna` to `xo_ccap_pin_stray` in `signoff/xo32k.toml` hold these figures.
+The kit's MIM corners move every unit by 10 %, and the extracted wiring adds about 2.7 fF to each capacitor at tt. Each unit of 12.86 um gives 250.13 fF from the kit's densities, and the schematic gives 0.50025 pF a capacitor, the same as that hand value. Each gate also carries about 32 fF (PMOS gates) to 34 fF (NMOS gates) to the shields and dummies, and under 0.5 fF to the pin of its own pair. The kit's mismatch model spreads a unit by 1 % over the square root of its area in um2, 0.078 % for a unit of 12.86 um, so the difference of two capacitors of two units each has a sigma of 0.078 %. Over 30 mismatch samples at tt, CcNA against CcNB spread from -0.145 % to 0.247 % with a sigma of 0.079 %, and CcPA against CcPB from -0.122 % to 0.187 % with a sigma of 0.081 %. The project rows `xo_ccap_ccna` to `xo_ccap_p_match_mismatch` in `signoff/xo32k.toml` hold these figures.
 
 | Group | Units | x offset, dbu | y offset, dbu |
 |---|---|---|---|
