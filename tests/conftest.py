@@ -60,11 +60,16 @@ def apply_fault(folder, name):
     return folder
 
 
-@pytest.fixture(scope="session")
-def bias_ref_gds(tmp_path_factory):
-    """bias_ref drawn by the klayout binary from this tree."""
-    output = tmp_path_factory.mktemp("gds") / "bias_ref.gds"
-    result = draw(ROOT, "bias_ref", output)
+def drawn_gds(tmp_path_factory, cell):
+    """A block drawn by the klayout binary from this tree, as make draws it."""
+    output = tmp_path_factory.mktemp("gds") / f"{cell}.gds"
+    result = draw(ROOT, cell, output)
     assert result.returncode == 0, result.stdout + result.stderr
     assert output.is_file() and output.stat().st_size > 0
     return output
+
+
+@pytest.fixture(scope="session")
+def bias_ref_gds(tmp_path_factory):
+    """bias_ref drawn by the klayout binary from this tree."""
+    return drawn_gds(tmp_path_factory, "bias_ref")

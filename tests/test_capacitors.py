@@ -9,12 +9,13 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import apply_fault, copy_tree, draw
+from conftest import apply_fault, copy_tree, draw, drawn_gds
 from dasher_quartz import kit, spice
 from dasher_quartz.blocks import xo_ccap
 from dasher_quartz.checks import centroid
 from dasher_quartz.primitives import capacitors
 from dasher_quartz.primitives.capacitors import CapGroup, cap_array, unit_capacitance, unit_side
+from dasher_quartz.primitives.part import region
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -24,10 +25,6 @@ PAIR = {"a": CapGroup("ca", "ta", "bottom", 4), "b": CapGroup("cb", "tb", "botto
 @pytest.fixture
 def layout():
     return kit.new_layout(kit.KIT)
-
-
-def shapes(cell, layer_name):
-    return db.Region(cell.begin_shapes_rec(kit.layer(cell.layout(), layer_name)))
 
 
 # Unit size
@@ -96,13 +93,13 @@ def test_array_has_a_dummy_ring_of_equal_units(layout):
         assert (letter is None) == outer
 
     # Check the MIM layer holds one rectangle for each unit
-    mim = shapes(part.cell, "MIM").merged()
+    mim = region(part.cell, "MIM")
     assert mim.count() == len(units)
 
 
 def test_every_unit_has_the_kit_vias(layout):
     part = cap_array(layout, PAIR, 8.0, ["abba", "baab"])
-    vias = shapes(part.cell, "Vmim")
+    vias = region(part.cell, "Vmim")
     for _, box in part.info["units"]:
         inside = vias.interacting(db.Region(box))
         assert inside.count() > 1
@@ -124,7 +121,7 @@ def test_nets_sit_between_shields(layout):
 def test_array_labels_nothing_itself(layout):
     part = cap_array(layout, PAIR, 8.0, ["abba", "baab"])
     for name in ("Metal3.text", "Metal4.text", "Metal5.text", "TopMetal1.text"):
-        assert shapes(part.cell, name).is_empty()
+        assert part.cell.begin_shapes_rec(kit.layer(layout, name)).at_end(), name
     assert set(part.pins) == {"ta", "tb", "bottom", "vss"}
 
 
@@ -223,10 +220,7 @@ def test_ccap_bench_reads_the_hand_value_on_the_schematic(tmp_path):
 @pytest.fixture(scope="module")
 def ccap_gds(tmp_path_factory):
     """xo_ccap drawn by the klayout binary from this tree."""
-    output = tmp_path_factory.mktemp("ccap") / "xo_ccap.gds"
-    result = draw(ROOT, "xo_ccap", output)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return output
+    return drawn_gds(tmp_path_factory, "xo_ccap")
 
 
 def declared():
@@ -302,7 +296,7 @@ def open_top_plate(path):
     layout = db.Layout()
     layout.read(str(path))
     flat, top = centroid.flat_copy(layout, "xo_ccap")
-    extractor, layers = centroid.trace_caps(flat, top)
+    extractor, layers = centroid.trace_stack(flat, top, centroid.CAP_STACK)
     named, _ = centroid.label_nets(layout, "xo_ccap", extractor, layers)
     boxes = sorted((polygon.bbox() for polygon in db.Region(top.begin_shapes_rec(kit.layer(flat, "MIM"))).merged().each()),
                    key=lambda box: (box.bottom, box.left))

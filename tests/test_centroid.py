@@ -231,7 +231,7 @@ def run(capsys, *arguments):
 def test_drawn_array_keeps_its_nets_apart(order):
     layout = cap_array(order)
     flat, top = centroid.flat_copy(layout, "top")
-    extractor, layers = centroid.trace_caps(flat, top)
+    extractor, layers = centroid.trace_stack(flat, top, centroid.CAP_STACK)
     named, stray = centroid.label_nets(layout, "top", extractor, layers)
     print({label: sorted(nets) for label, nets in named.items()})
     assert not stray

@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from dasher_quartz import kit
+from dasher_quartz.checks.centroid import trace_stack
 from dasher_quartz.primitives.channel import (MARGIN, OVERHANG, PITCH, SPACE, WIRE, Channel, riser,
                                              track_ends, wire)
 
@@ -67,13 +68,7 @@ def trace(layout, cell, probes):
     counting every island of metal, so an open stub shows up as an extra net.
     """
     assert cell.child_instances() == 0, "trace a flat cell"
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: extractor.make_layer(kit.layer(layout, name), name) for name in STACK}
-    for name in STACK:
-        extractor.connect(layers[name])
-    for lower, upper in zip(STACK, STACK[1:]):
-        extractor.connect(layers[lower], layers[upper])
-    extractor.extract_netlist()
+    extractor, layers = trace_stack(layout, cell, STACK)
 
     # Find the net under each probe
     groups = {}

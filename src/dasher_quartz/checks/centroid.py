@@ -207,13 +207,13 @@ def row_devices(layout_or_path, top_name, row_name):
     return Row(row_name, sorted(devices, key=lambda device: device.gates[0].left))
 
 
-def trace_caps(layout, top):
-    """Extract the connectivity of a flat cell from the MIM top plate down to Metal1."""
+def trace_stack(layout, top, names):
+    """Extract the connectivity of a flat cell through a stack of layers, each joined only to its neighbours."""
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    layers = {name: extractor.make_layer(kit.layer(layout, name), name) for name in CAP_STACK}
-    for name in CAP_STACK:
+    layers = {name: extractor.make_layer(kit.layer(layout, name), name) for name in names}
+    for name in names:
         extractor.connect(layers[name])
-    for upper, lower in zip(CAP_STACK, CAP_STACK[1:]):
+    for upper, lower in zip(names, names[1:]):
         extractor.connect(layers[upper], layers[lower])
     extractor.extract_netlist()
     return extractor, layers
@@ -323,7 +323,7 @@ def cap_groups(layout_or_path, top_name, groups, *, report=None):
     boxes.sort(key=lambda box: (box.bottom, box.left))
 
     # Trace the nets and read the labels
-    extractor, layers = trace_caps(flat, top)
+    extractor, layers = trace_stack(flat, top, CAP_STACK)
     named, stray = label_nets(layout, top_name, extractor, layers)
     pairs = declared_nets(groups, named, stray, top_name)
     owners = {pair: name for name, pair in pairs.items()}
