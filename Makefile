@@ -5,7 +5,7 @@ KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CELLS := bias_ref xo_ccap
+CELLS := bias_ref xo_ccap xo_route
 # Cells with diffusion, which LU.b judges
 LATCHUP_CELLS := bias_ref
 # Cells with matched groups declared beside their generators
@@ -14,7 +14,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(shell find src -name '*.py') scripts/build_gds.py
 CONFIG := signoff/xo32k.toml
 
-.PHONY: all gds latchup centroid signoff unit test versions clean
+.PHONY: all gds latchup centroid wide_metal guards checks signoff unit test versions clean
 
 # Remove a half-written target when its recipe fails
 .DELETE_ON_ERROR:
@@ -41,7 +41,22 @@ centroid: gds
 		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.centroid build/gds/$$cell.gds $$cell || exit 1; \
 	done
 
-signoff: gds latchup centroid
+# Check the space beside wide metal lines on every block
+wide_metal: gds
+	@for cell in $(CELLS); do \
+		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.wide_metal build/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+# Hold every block's guard rings and shields to what it declares
+guards: gds
+	@for cell in $(CELLS); do \
+		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.guards build/gds/$$cell.gds $$cell || exit 1; \
+	done
+
+# Run the project's own layout checks
+checks: latchup centroid wide_metal guards
+
+signoff: gds checks
 	signoff run $(CONFIG)
 
 unit:
@@ -54,7 +69,7 @@ versions:
 
 test: versions gds
 	PYTHONPATH=src $(PYTHON) -m pytest -v tests
-	$(MAKE) latchup centroid
+	$(MAKE) checks
 	signoff run $(CONFIG)
 
 clean:

@@ -60,6 +60,20 @@ def apply_fault(folder, name):
     return folder
 
 
+def write_gds(layout, path):
+    """Write a layout that a test drew to a GDS file."""
+    layout.write(str(path))
+    return path
+
+
+def run_main(main, capsys, *arguments):
+    """A check's main() on the arguments, with its exit code, printed lines and error lines."""
+    code = main([str(argument) for argument in arguments])
+    output = capsys.readouterr()
+    print(output.out, output.err)
+    return code, output.out.strip().splitlines(), output.err.strip().splitlines()
+
+
 def drawn_gds(tmp_path_factory, cell):
     """A block drawn by the klayout binary from this tree, as make draws it."""
     output = tmp_path_factory.mktemp("gds") / f"{cell}.gds"

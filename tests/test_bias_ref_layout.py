@@ -14,6 +14,7 @@ from dasher_quartz.checks import centroid
 from dasher_quartz.primitives import channel as wiring
 from dasher_quartz.primitives import ring_gaps, untied_sides
 
+ROOT = Path(__file__).resolve().parents[1]
 DEVICES = {device.name: device for device in devices()}
 PMOS_ROWS = ("bias_ref_pmos_core", "bias_ref_g2", "bias_ref_pmos_cascodes")
 
@@ -261,6 +262,48 @@ def test_regulated_order_rotated_by_one_place_is_caught(tmp_path):
     assert mnr == wanted["mnr"]
     assert outputs == sorted(wanted[name] for name in ("mg1a", "mg1b", "mnq"))
 
+
+
+def ring_spaces(path):
+    """The least space from the substrate ring's tie Activ and from its pSD to the N+ Activ of any device, in dbu."""
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell("bias_ref")
+
+    def shapes(name):
+        return db.Region(top.begin_shapes_rec(kit.layer(layout, name))).merged()
+
+    activ, implant, well, poly = (shapes(name) for name in ("Activ", "pSD", "NWell", "GatPoly"))
+    ties = activ & implant
+    ring = max(ties.each(), key=lambda polygon: polygon.bbox().area())
+    ring_region = db.Region(ring)
+    ring_implant = implant.interacting(ring_region)
+    devices = (activ - implant - well).interacting(poly)
+
+    def least(first, second):
+        pairs = first.separation_check(second, 5000, False, db.Metrics.Euclidian)
+        return min(pair.distance() for pair in pairs.each())
+
+    return least(ring_region, devices), least(ring_implant, devices)
+
+
+def test_ring_spacing_fault_draws_the_ring_closer_than_the_rules(bias_ref_gds, tmp_path):
+    assert (ROOT / "tests" / "faults" / "ring_spacing.patch").read_text().startswith("Deliberate test bug")
+    activ_rule, implant_rule = (kit.to_dbu(kit.rule(name)) for name in ("Act.b", "pSD.d"))
+    activ, implant = ring_spaces(bias_ref_gds)
+    print(f"drawn: ring Activ {activ} dbu and ring pSD {implant} dbu from device N+ Activ")
+    assert activ >= activ_rule and implant >= implant_rule
+
+    # Measure the patched ring, which signoff's drc must then refuse
+    tree = apply_fault(copy_tree(tmp_path / "tree"), "ring_spacing")
+    output = tmp_path / "bias_ref.gds"
+    result = draw(tree, "bias_ref", output)
+    assert result.returncode == 0, result.stdout + result.stderr
+    activ, implant = ring_spaces(output)
+    print(f"patched: ring Activ {activ} dbu against Act.b {activ_rule} dbu, "
+          f"ring pSD {implant} dbu against pSD.d {implant_rule} dbu")
+    assert (activ, implant) == (130, 100)
+    assert activ < activ_rule and implant < implant_rule
 
 def densest(lane):
     """The most spans that any x of a channel lies in, each widened on the right by the Metal3 space."""

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import shifted
+from conftest import run_main, shifted, write_gds
 from dasher_quartz import blocks, kit
 from dasher_quartz.checks import centroid
 from dasher_quartz.primitives import Channel, mirror, pair, row, wire
@@ -214,17 +214,8 @@ def measure_caps(layout_or_path, groups=GROUPS):
     return found
 
 
-def write(layout, path):
-    layout.write(str(path))
-    return path
-
-
 def run(capsys, *arguments):
-    """main() on the arguments, with its exit code, printed lines and error lines."""
-    code = centroid.main([str(argument) for argument in arguments])
-    output = capsys.readouterr()
-    print(output.out, output.err)
-    return code, output.out.strip().splitlines(), output.err.strip().splitlines()
+    return run_main(centroid.main, capsys, *arguments)
 
 
 @pytest.mark.parametrize("order", [["ab", "ba"], ["abba", "baab"]])
@@ -251,7 +242,7 @@ def test_common_centroid_array_is_exact(order, tmp_path, capsys):
     assert found.centre == (Fraction((width - 1) * PITCH + 5000, 2), Fraction((height - 1) * PITCH + 5000, 2))
 
     # Pass the same array through the command
-    path = write(cap_array(order), tmp_path / "array.gds")
+    path = write_gds(cap_array(order), tmp_path / "array.gds")
     code, lines, errors = run(capsys, path, "top", *SPECS)
     assert code == 0 and not errors
     assert f"  a: {count} units, x offset 0 dbu, y offset 0 dbu" in lines
@@ -269,7 +260,7 @@ def test_order_rotated_by_one_unit_fails_by_the_hand_offset(order, wanted, tmp_p
     found = measure_caps(cap_array(turned))
     assert {name: group.offset for name, group in found.groups.items()} == wanted
 
-    path = write(cap_array(turned), tmp_path / "rotated.gds")
+    path = write_gds(cap_array(turned), tmp_path / "rotated.gds")
     code, lines, _ = run(capsys, path, "top", *SPECS)
     assert code == 1
     for name, (x, y) in wanted.items():
@@ -292,7 +283,7 @@ def test_units_moved_by_one_dbu_fail_by_their_share(name, axis, moved, tmp_path,
     assert found.groups[name].offset == wanted
     assert found.groups[other].offset == (0, 0)
 
-    path = write(cap_array(order, moves), tmp_path / "moved.gds")
+    path = write_gds(cap_array(order, moves), tmp_path / "moved.gds")
     code, lines, _ = run(capsys, path, "top", *SPECS)
     assert code == 1
     x, y = (centroid.decimal(value) for value in wanted)
@@ -309,7 +300,7 @@ def test_unequal_offsets_name_the_group_that_is_off(shift_a, shift_b, tmp_path, 
     assert found.groups["a"].offset == (Fraction(shift_a, 4), 0)
     assert found.groups["b"].offset == (Fraction(shift_b, 4), 0)
 
-    path = write(cap_array(order, moves), tmp_path / "unequal.gds")
+    path = write_gds(cap_array(order, moves), tmp_path / "unequal.gds")
     code, lines, _ = run(capsys, path, "top", *SPECS)
     assert code == 1
     for name, shift in (("a", shift_a), ("b", shift_b)):
@@ -320,7 +311,7 @@ def test_unequal_offsets_name_the_group_that_is_off(shift_a, shift_b, tmp_path, 
 @pytest.mark.parametrize("tolerance, code", [("0.5", 0), ("1/2", 0), ("0.4999", 1), ("0", 1)])
 def test_cap_tolerance_holds_at_its_value_and_fails_past_it(tolerance, code, tmp_path, capsys):
     order = ["ab", "ba"]
-    path = write(cap_array(order, {places(order, "a")[0]: (0, 1)}), tmp_path / "moved.gds")
+    path = write_gds(cap_array(order, {places(order, "a")[0]: (0, 1)}), tmp_path / "moved.gds")
     found, lines, _ = run(capsys, path, "top", *SPECS, "--tolerance", tolerance)
     assert "  a: 2 units, x offset 0 dbu, y offset 0.5 dbu" in lines
     assert found == code
@@ -333,7 +324,7 @@ def test_declared_group_without_units_fails_with_1_as_a_layout_fault(tmp_path, c
     The layout reads and every label names one net, so the check runs, and the missing group is a fault
     of the drawing. That is a failure with exit 1, not an error.
     """
-    path = write(cap_array(["ab", "ba"]), tmp_path / "array.gds")
+    path = write_gds(cap_array(["ab", "ba"]), tmp_path / "array.gds")
     found = measure_caps(path, dict(GROUPS, c=("ta", "bb")))
     assert found.groups["c"].units == 0 and found.groups["c"].offset is None
     code, lines, errors = run(capsys, path, "top", *SPECS, "caps:c=ta/bb")
@@ -344,7 +335,7 @@ def test_declared_group_without_units_fails_with_1_as_a_layout_fault(tmp_path, c
 
 def test_blocks_declaration_is_read_when_no_spec_is_given(tmp_path, capsys, monkeypatch):
     monkeypatch.setitem(blocks.CENTROIDS, "top", SPECS)
-    path = write(cap_array(["ab", "ba"]), tmp_path / "array.gds")
+    path = write_gds(cap_array(["ab", "ba"]), tmp_path / "array.gds")
     code, lines, _ = run(capsys, path, "top")
     assert code == 0
     assert lines[0] == "specs from dasher_quartz.blocks.CENTROIDS['top']: caps:a=ta/ba caps:b=tb/bb"
@@ -362,14 +353,14 @@ def broken(kind, tmp_path, monkeypatch):
         return path, "top", SPECS, "can't read"
     if kind == "label named twice":
         text(layout.cell("top"), "Metal3", "ta", SPINE["tb"], PITCH + LANE["tb"])
-        return write(layout, path), "top", SPECS, "names 2 different nets"
+        return write_gds(layout, path), "top", SPECS, "names 2 different nets"
     if kind == "no MIM":
         layout.delete_cell(layout.cell("cmim").cell_index())
-        return write(layout, path), "top", SPECS, "has no MIM"
+        return write_gds(layout, path), "top", SPECS, "has no MIM"
     if kind == "MIM without Metal5":
         box(layout.cell("top"), "MIM", -20000, 0, -15000, 5000)
-        return write(layout, path), "top", SPECS, "no Metal5 bottom plate"
-    write(layout, path)
+        return write_gds(layout, path), "top", SPECS, "no Metal5 bottom plate"
+    write_gds(layout, path)
     if kind == "unknown top cell":
         return path, "nocell", SPECS, "no cell named 'nocell'"
     if kind == "absent label":
@@ -410,7 +401,7 @@ def test_cap_groups_raises_when_it_cannot_run(kind, error, tmp_path, monkeypatch
 @pytest.mark.parametrize("spec", ["caps:a=ta", "caps:a=ta/ba/x", "caps:=ta/ba", "caps:a=/ba", "a=ta/ba",
                                   "row:row=", "row:=DabbaD", "row:row=DAbbaD", "row:row=DDD", "line:row=DabbaD"])
 def test_garbled_spec_exits_2(spec, tmp_path, capsys):
-    path = write(cap_array(["ab", "ba"]), tmp_path / "array.gds")
+    path = write_gds(cap_array(["ab", "ba"]), tmp_path / "array.gds")
     code, lines, errors = run(capsys, path, "top", "caps:a=ta/ba", spec)
     assert code == 2
     assert errors[-1].startswith("CENTROID ERROR top:")
@@ -419,21 +410,21 @@ def test_garbled_spec_exits_2(spec, tmp_path, capsys):
 
 @pytest.mark.parametrize("specs", [["caps:a=ta/ba", "caps:a=tb/bb"], ["row:row=DabbaD", "row:row=DababD"]])
 def test_group_declared_twice_exits_2(specs, tmp_path, capsys):
-    path = write(cap_array(["ab", "ba"]), tmp_path / "array.gds")
+    path = write_gds(cap_array(["ab", "ba"]), tmp_path / "array.gds")
     code, _, errors = run(capsys, path, "top", *specs)
     assert code == 2 and "declared twice" in errors[-1]
 
 
 @pytest.mark.parametrize("tolerance", ["-1", "wide", "1/0", "nan"])
 def test_unreadable_tolerance_exits_2(tolerance, tmp_path, capsys):
-    path = write(cap_array(["ab", "ba"]), tmp_path / "array.gds")
+    path = write_gds(cap_array(["ab", "ba"]), tmp_path / "array.gds")
     code, _, errors = run(capsys, path, "top", *SPECS, "--tolerance", tolerance)
     assert code == 2 and "tolerance" in errors[-1]
 
 
 def test_command_runs_as_module(tmp_path):
     order = ["ab", "ba"]
-    path = write(cap_array(order, {places(order, "b")[0]: (1, 0)}), tmp_path / "moved.gds")
+    path = write_gds(cap_array(order, {places(order, "b")[0]: (1, 0)}), tmp_path / "moved.gds")
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     result = subprocess.run([sys.executable, "-m", "dasher_quartz.checks.centroid", str(path), "top", *SPECS],
                             capture_output=True, text=True, env=environment, timeout=120)
@@ -470,7 +461,7 @@ def test_mirror_and_pair_rows_pass(build, order, units, tmp_path, capsys):
     assert all(group.offset == (0, 0) for group in found.groups.values())
     assert found.dummies == 2 and not found.unmatched
 
-    code, lines, _ = run(capsys, write(layout, tmp_path / "row.gds"), "top", f"row:row={order}")
+    code, lines, _ = run(capsys, write_gds(layout, tmp_path / "row.gds"), "top", f"row:row={order}")
     assert code == 0
     assert lines[-1].startswith("CENTROID PASS top: 2 groups")
 
@@ -483,7 +474,7 @@ def test_row_declared_in_another_order_fails(build, declared, tmp_path, capsys):
     assert [group.name for group in found.groups.values() if group.missing()] == ["a", "b"]
     assert len(found.unmatched) == 2
 
-    code, lines, _ = run(capsys, write(layout, tmp_path / "row.gds"), "top", f"row:row={declared}")
+    code, lines, _ = run(capsys, write_gds(layout, tmp_path / "row.gds"), "top", f"row:row={declared}")
     assert code == 1
     assert "a in row has no unit" in lines[-1] and "b in row has no unit" in lines[-1]
     assert "row has a device on gates" in lines[-1] and "that fits no declared letter" in lines[-1]
@@ -495,14 +486,14 @@ def test_row_off_centre_fails_by_half_a_pitch(tmp_path, capsys):
     found = measure_row(layout, "DababD")
     assert found.groups["a"].offset == (-half, 0) and found.groups["b"].offset == (half, 0)
 
-    code, lines, _ = run(capsys, write(layout, tmp_path / "row.gds"), "top", "row:row=DababD")
+    code, lines, _ = run(capsys, write_gds(layout, tmp_path / "row.gds"), "top", "row:row=DababD")
     assert code == 1
     assert f"  a: 2 units, x offset {centroid.decimal(-half)} dbu, y offset 0 dbu" in lines
 
 
 def test_row_with_a_gate_more_declared_fails(tmp_path, capsys):
     layout, _ = wired("DabbaD")
-    code, lines, _ = run(capsys, write(layout, tmp_path / "row.gds"), "top", "row:row=DabbaDD")
+    code, lines, _ = run(capsys, write_gds(layout, tmp_path / "row.gds"), "top", "row:row=DabbaDD")
     assert code == 1
     assert "row has 6 drawn gates for 7 declared places" in lines[-1]
 
@@ -516,7 +507,7 @@ def test_row_device_moved_by_one_dbu_fails(build, order, key, tmp_path, capsys):
     assert {letter: group.offset for letter, group in found.groups.items()} == {
         letter: ((1, 0) if letter == key else (0, 0)) for letter in ("a", "b")}
 
-    code, lines, _ = run(capsys, write(layout, tmp_path / "row.gds"), "top", f"row:{name}={order}")
+    code, lines, _ = run(capsys, write_gds(layout, tmp_path / "row.gds"), "top", f"row:{name}={order}")
     assert code == 1
     other = "b" if key == "a" else "a"
     assert f"{key} in {name} off by x 1, y 0 dbu" in lines[-1] and f"{other} in {name}" not in lines[-1]
@@ -525,7 +516,7 @@ def test_row_device_moved_by_one_dbu_fails(build, order, key, tmp_path, capsys):
 @pytest.mark.parametrize("tolerance, code", [("1", 0), ("0.999", 1)])
 def test_row_tolerance_holds_at_its_value_and_fails_past_it(tolerance, code, tmp_path, capsys):
     layout, part = wired("DabbaD", shift=("b", 1))
-    path = write(layout, tmp_path / "row.gds")
+    path = write_gds(layout, tmp_path / "row.gds")
     found, lines, _ = run(capsys, path, "top", f"row:{part.cell.name}=DabbaD", "--tolerance", tolerance)
     assert "  b: 2 units, x offset 1 dbu, y offset 0 dbu" in lines
     assert found == code
@@ -545,6 +536,6 @@ def test_caps_and_row_in_one_command(tmp_path, capsys):
             for shape in array.cell("top").shapes(index).each():
                 moved = db.Text(shape.text.string, db.Trans(shape.text.x, shape.text.y - 100000))
                 top.shapes(layout.layer(info)).insert(moved)
-    code, lines, _ = run(capsys, write(layout, tmp_path / "both.gds"), "top", *SPECS, "row:row=DabbaD")
+    code, lines, _ = run(capsys, write_gds(layout, tmp_path / "both.gds"), "top", *SPECS, "row:row=DabbaD")
     assert code == 0
     assert lines[-1].startswith("CENTROID PASS top: 4 groups")

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import write_gds
 from dasher_quartz import kit
 from dasher_quartz.blocks import BLOCKS
 from dasher_quartz.checks.latchup import disk, main, substrate_tie_distance
@@ -55,11 +56,6 @@ def check(layout, name="TOP", limit=20.0):
     violations, summary = substrate_tie_distance(layout, name, limit, report=print)
     print(f"{len(violations)} violations, worst {summary.worst:.3f} um at ({summary.worst_x:.3f}, {summary.worst_y:.3f})")
     return violations, summary
-
-
-def write(layout, path):
-    layout.write(str(path))
-    return path
 
 
 @pytest.mark.parametrize("distance, passes", [
@@ -235,7 +231,7 @@ def test_path_and_layout_agree(tmp_path):
     tie(cell, STRIP)
     nmos(cell, (5.0, 3.0, 22.3, 7.0))
     from_layout = check(layout)
-    from_path = check(write(layout, tmp_path / "bar.gds"))
+    from_path = check(write_gds(layout, tmp_path / "bar.gds"))
     assert from_layout == from_path
     assert from_path[1].worst == pytest.approx(22.0, abs=0.01)
 
@@ -264,7 +260,7 @@ def test_missing_cell_in_file_raises(tmp_path):
     layout, cell = new_cell()
     tie(cell, STRIP)
     nmos(cell, (5.0, 3.0, 10.0, 7.0))
-    path = write(layout, tmp_path / "top.gds")
+    path = write_gds(layout, tmp_path / "top.gds")
     with pytest.raises(ValueError, match="no cell named"):
         check(path, "ELSEWHERE")
 
@@ -280,7 +276,7 @@ def test_unreadable_file_raises(tmp_path, kind):
         layout, cell = new_cell()
         tie(cell, STRIP)
         nmos(cell, (5.0, 3.0, 10.0, 7.0))
-        whole = write(layout, path).read_bytes()
+        whole = write_gds(layout, path).read_bytes()
         path.write_bytes(whole[:len(whole) // 2])
     print(f"{kind} file of {path.stat().st_size} bytes")
     with pytest.raises(ValueError, match="can't read"):
@@ -344,8 +340,8 @@ def test_command_exit_codes(tmp_path):
     failing, cell = new_cell()
     tie(cell, STRIP)
     nmos(cell, (5.0, 3.0, 21.0, 7.0))
-    assert main([str(write(passing, tmp_path / "pass.gds")), "TOP"]) == 0
-    assert main([str(write(failing, tmp_path / "fail.gds")), "TOP"]) == 1
+    assert main([str(write_gds(passing, tmp_path / "pass.gds")), "TOP"]) == 0
+    assert main([str(write_gds(failing, tmp_path / "fail.gds")), "TOP"]) == 1
     assert main([str(tmp_path / "pass.gds"), "ELSEWHERE"]) == 2
     assert main([str(tmp_path / "absent.gds"), "TOP"]) == 2
 
@@ -354,7 +350,7 @@ def test_command_runs_as_module(tmp_path):
     layout, cell = new_cell()
     tie(cell, STRIP)
     nmos(cell, (5.0, 3.0, 21.0, 7.0))
-    path = write(layout, tmp_path / "fail.gds")
+    path = write_gds(layout, tmp_path / "fail.gds")
     environment = dict(os.environ, PYTHONPATH=str(ROOT / "src"))
     result = subprocess.run([sys.executable, "-m", "dasher_quartz.checks.latchup", str(path), "TOP"],
                             capture_output=True, text=True, env=environment, timeout=60)

@@ -43,6 +43,8 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
     "MIM": (36, 0),
     "Vmim": (129, 0),
     "NWell": (31, 0),
@@ -69,11 +71,26 @@ RULES = {
     "M1.c": 0.0,        # Metal1 enclosure of Cont
     "M1.c1": 0.05,      # Metal1 endcap enclosure of Cont
     "M1.e": 0.22,       # Metal1 space next to wide lines
+    "M1.e.width": 0.3,  # Metal1 width above which M1.e applies
+    "M1.e.run": 1.0,    # parallel run above which M1.e applies
+    "M1.f": 0.6,        # Metal1 space next to very wide lines
+    "M1.f.width": 10.0, # Metal1 width above which M1.f applies
+    "M1.f.run": 10.0,   # parallel run above which M1.f applies
     "M2.a": 0.20,       # Metal2 width
     "M2.b": 0.21,       # Metal2 space
     "M2.e": 0.24,       # Metal2 space next to wide lines
+    "Mn.e": 0.24,       # Metal2 to Metal5 space next to wide lines
+    "Mn.e.width": 0.39, # Metal2 to Metal5 width above which Mn.e applies
+    "Mn.e.run": 1.0,    # parallel run above which Mn.e applies
+    "Mn.f": 0.6,        # Metal2 to Metal5 space next to very wide lines
+    "Mn.f.width": 10.0, # Metal2 to Metal5 width above which Mn.f applies
+    "Mn.f.run": 10.0,   # parallel run above which Mn.f applies
     "M3.a": 0.20,       # Metal3 width
     "M3.b": 0.21,       # Metal3 space
+    "TM2.b": 2.0,       # TopMetal2 space
+    "TM2.bR": 5.0,      # TopMetal2 space next to wide lines
+    "TM2.bR.width": 5.0,  # TopMetal2 width above which TM2.bR applies
+    "TM2.bR.run": 50.0, # parallel run above which TM2.bR applies
     "V1.a": 0.19,       # Via1 size
     "V1.b": 0.22,       # Via1 space
     "V1.c1": 0.05,      # Metal1 endcap enclosure of Via1
@@ -104,6 +121,14 @@ RULES = {
 # cap_cmim densities of the typical corner, in F/m2 and F/m
 CMIM_AREA = 1.5e-3
 CMIM_PERIMETER = 40e-12
+
+# Wiring capacitance of a Metal3 line, as the kit's Magic extraction rules give it:
+# plate to the metal below or above in aF/um2, edge fringe onto it in aF/um, and the
+# sidewall to a Metal3 neighbour as a coefficient in aF and an offset in um,
+# which give coefficient / (space + offset) aF per um of run
+METAL3_PLATE = {"Metal1": 23.122, "Metal5": 23.122}
+METAL3_FRINGE = {"Metal1": 37.009, "Metal5": 24.785}
+METAL3_SIDEWALL = (37.679, -0.045)
 
 
 class KitError(RuntimeError):

@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from .. import kit
+from ..checks.guards import Ring
 from ..primitives import ring_nwell, ring_sub, row, serpentine
 from ..primitives import channel as wiring
 from ..primitives.part import add_box
@@ -73,6 +74,15 @@ NMOS_CASCODES = ("abcd", {
 })
 STARTUP_LEAK = ("a", {"a": ("msp", [0])})
 STARTUP_SWITCH = ("a", {"a": ("msi", [0])})
+
+# Guard rings that the guard check holds: the substrate ring around every device, and the
+# NWell ring around the PMOS group inside it
+GUARDS = (
+    Ring("substrate", "vss", ("bias_ref_core", "bias_ref_msp", "bias_ref_msi", "bias_ref_nmos_cascodes",
+                              "bias_ref_regulated", "bias_ref_unregulated", "bias_ref_r1",
+                              "bias_ref_pmos_core", "bias_ref_g2", "bias_ref_pmos_cascodes")),
+    Ring("nwell", "vdd", ("bias_ref_pmos_core", "bias_ref_g2", "bias_ref_pmos_cascodes")),
+)
 
 # Spacing in dbu
 GAP = 2000

@@ -25,6 +25,10 @@ PORTS = ["xa", "xb", "gna", "gpa", "gnb", "gpb", "vss"]
 # Groups that the centroid check holds on the array centre
 CENTROIDS = [f"caps:{group.name}={group.top}/{group.bottom}" for group in GROUPS.values()]
 
+# Nothing for the guard check: the array has no diffusion for a ring to tie, and its vss shield tracks
+# run beside its tracks on Metal4 rather than below and above them as a Shield declares
+GUARDS = ()
+
 
 def side(capacitance=CAPACITANCE):
     """MIM side of one unit, in um."""

@@ -5,6 +5,7 @@ from .channel import Channel, drop, label, riser, wire
 from .part import Part
 from .resistors import count_squares, serpentine
 from .rings import ring_gaps, ring_nwell, ring_sub, untied_sides
+from .shield import line_capacitance, shielded_route
 from .transistors import centroid_offset, interleave, mirror, mos, pair, row, unit_order
 
 __all__ = [
@@ -17,6 +18,7 @@ __all__ = [
     "drop",
     "interleave",
     "label",
+    "line_capacitance",
     "mirror",
     "mos",
     "pair",
@@ -26,6 +28,7 @@ __all__ = [
     "ring_sub",
     "row",
     "serpentine",
+    "shielded_route",
     "unit_capacitance",
     "unit_order",
     "unit_side",

@@ -7,12 +7,15 @@ dasher-quartz is a Python library of klayout.db layout primitives and blocks for
 | Part | Where | State |
 | --- | --- | --- |
 | Kit layers, rules and PCell access | `src/dasher_quartz/kit.py` | built |
-| Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings, channel router, common-centroid cap_cmim array | `src/dasher_quartz/primitives/` | built, see its README |
+| Transistor, interdigitated mirror, matched pair, serpentine resistor, guard rings, channel router, common-centroid cap_cmim array, shielded route | `src/dasher_quartz/primitives/` | built, see its README |
 | bias_ref, the nA current reference and bias tree | device table `src/dasher_quartz/blocks/bias_ref_devices.py`, which `scripts/schematics.py` writes into `cells/bias_ref.spice`, and layout `src/dasher_quartz/blocks/bias_ref.py` | drawn and signed off to SIGNOFF OPEN, see `doc/bias_ref.md` |
 | xo_ccap, the four coupling capacitors of the oscillator core | generator `src/dasher_quartz/blocks/xo_ccap.py`, which `scripts/schematics.py` also writes into `cells/xo_ccap.spice` | drawn and signed off to SIGNOFF OPEN, see `doc/xo_ccap.md` |
+| xo_route, a test layout of the XA and XB routes, shielded side by side | `src/dasher_quartz/blocks/xo_route.py` | drawn and extracted by a unit test, not signed off, see `doc/xo_route.md` |
 | Loop gain by Tian's double injection, on any netlist of a cell | `src/dasher_quartz/loopgain.py`, used by the bench `benches/refloop.py` | built |
 | Substrate tie distance check, LU.b | `src/dasher_quartz/checks/latchup.py` | built, run by `make latchup` on every block |
 | Centroid check of cap_cmim arrays and transistor rows, traced by their nets | `src/dasher_quartz/checks/centroid.py` | built, run by `make centroid` on every block that declares its groups, see `doc/xo_ccap.md` |
+| Wide-metal spacing check, M1.e, M1.f, Mn.e, Mn.f and TM2.bR | `src/dasher_quartz/checks/wide_metal.py` | built, run by `make wide_metal` on every block, see `doc/wide_metal.md` |
+| Guard ring and shield presence check, against what each block declares | `src/dasher_quartz/checks/guards.py` | built, run by `make guards` on every block, see `doc/guards.md` |
 | Pierce and symmetric-driver analysis, nodal core model, gm/ID tables and sizing | `src/dasher_quartz/analysis/` | built, see `doc/analysis.md` |
 | Crystal models for the benches, with their measurement | `models/xtal.spice`, `src/dasher_quartz/crystal.py` | built, see `doc/crystal.md` |
 | Oscillator core, regulator, clock buffer, top block | | not built yet |
@@ -28,7 +31,7 @@ You need a chip machine with these tools on the PATH.
 | `signoff` | the project's sign-off command, which runs DRC, LVS, extraction and the benches |
 | KLayout 0.30 with its Python module | draws the layouts through `klayout -zz -r` |
 | ngspice 45 | runs the benches and the unit tests |
-| Magic and Netgen | extraction and LVS, called by `signoff` |
+| Magic and Netgen | extraction and LVS, called by `signoff`, and Magic alone for the extraction of xo_route in a unit test |
 | Python 3.11 or later with the klayout module and NumPy | the unit tests and the analysis module, with pytest |
 
 The IHP SG13G2 kit must lie in `$PDK_ROOT/ihp-sg13g2`, with `PDK_ROOT` set to `/opt/pdk` if you don't set it yourself.
@@ -40,9 +43,9 @@ From the project's root, two commands do all the work on a fresh machine.
 | Command | What it does |
 | --- | --- |
 | `make` | builds every layout from source into `build/gds/` and runs `signoff run signoff/xo32k.toml` |
-| `make test` | builds the layouts, runs the unit tests, the LU.b check and the centroid check, and then runs the whole `signoff run` |
+| `make test` | builds the layouts, runs the unit tests and the project's own layout checks, and then runs the whole `signoff run` |
 
-`make unit` runs only the unit tests, `make latchup` only the LU.b check and `make centroid` only the centroid check. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. A point exactly 20 um from a tie passes. The check prints the farthest N+ Activ point of the block and of each failing region, with its distance in um. `make gds` fails when a cell is unknown or when KLayout leaves no layout or an empty one.
+`make unit` runs only the unit tests, and `make checks` only the project's own layout checks. These are `make latchup` (LU.b), `make centroid`, `make wide_metal` and `make guards`, and each stops at the first block that fails. The kit's DRC deck passes an N+ region as soon as any part of it lies near a tie, so the project checks that every point of it does. A point exactly 20 um from a tie passes. The check prints the farthest N+ Activ point of the block and of each failing region, with its distance in um. `make gds` fails when a cell is unknown or when KLayout leaves no layout or an empty one.
 
 `make test` first prints the versions of the `klayout` binary, which draws the layouts, and of the Python module, which the tests read them with. A test compares the binary's GDS with the module's own drawing layer by layer, so a drift between the two shows.
 

@@ -4,7 +4,7 @@
 
 Each primitive draws one part into a layout that you made with `kit.new_layout()` and returns a `Part`. The part's `cell` holds the kit PCell instances and the shapes drawn around them. Its `pins` map each terminal name to a list of Metal1 boxes in dbu, in the part cell's coordinates. Its `info` records the sizes and layout facts that the part was drawn from.
 
-The transistors, resistors and rings draw on Metal1 and below. They add no Metal2, no vias, no text and no pin labels of their own. The capacitor array is the exception, with wiring of its own up to TopMetal1. The kit PCells inside them still carry their own marker text and Metal1 pin shapes.
+The transistors, resistors and rings draw on Metal1 and below. They add no Metal2, no vias, no text and no pin labels of their own. The capacitor array and the shielded route are the exceptions, with wiring of their own up to TopMetal1 and Metal5. The kit PCells inside them still carry their own marker text and Metal1 pin shapes.
 
 Every pin box follows the same rules, so you can route each one with a Metal2 stub that goes straight up to a Metal3 track.
 
@@ -179,6 +179,39 @@ The dummies have the size of a live unit and stand at the same pitch, so every l
 `info` holds `order`, `groups`, `side` in um, `unit_capacitance` in farad, `units` as a list of the letter (None for a dummy) and MIM box of every unit, `pitch` in x, `channels` with the nets of each channel from the bottom up, `tracks` and `shields` with their y, `wiring`, `pin_layers` and `size` in dbu.
 
 A group keeps its name and nets, so the same top net may not serve two groups, and the dummy net may not be a plate net. You get a `ValueError` for letters that are not single lowercase ones, unit counts that disagree with the order, an odd row count, rows of different lengths, and a side off its range or off the 5 nm grid.
+
+## Shielded routes
+
+`shielded_route(layout, points, width=0.3, space=1.0, shield_width=0.3, cover=0.5, sides=("left", "right"), net="signal", shield="vss", tie_pitch=10.0, name=None)` draws a Metal3 signal along a Manhattan path with a grounded Metal1 plane below it and a grounded Metal5 plane above it over its whole length. Metal3 side shields run beside the signal at `space`, and via stacks tie them to both planes. You give the path's corners in um in your own coordinates, and the part keeps them, so you place its cell at the origin of the cell that holds the route.
+
+| Argument | Meaning |
+| --- | --- |
+| `points` | the corners of the path in um, at least two, each segment horizontal or vertical |
+| `width` | the signal width in um |
+| `space` | the space from the signal to each side shield in um, at least what the wide-metal rules ask beside the wider of the signal and the shield |
+| `shield_width` | the width of each side shield in um |
+| `cover` | how far the planes reach beyond the outer edge of the side shields and beyond each end of the signal, in um |
+| `sides` | the sides, left and right of the first segment, that get a side shield |
+| `net`, `shield` | the names of the signal net and of the shield net, which the part records |
+| `tie_pitch` | the largest distance between two tie stacks along a side, in um |
+
+A side without a shield keeps only the Metal3 pads of its tie stacks, so name both sides wherever the route runs beside another net. Each tie stack is a Via1, a Metal2 pad, a Via2, the Metal3 shield or pad, a Via3, a Metal4 pad and a Via4 on one point, with the pads 0.3 um by 0.5 um. The stacks keep 1 um clear of each end of the route and stay off the corners.
+
+At each end the signal drops through a Via2 onto a Metal2 stub that runs out beyond the planes by 1 um, so the whole Metal3 of the signal stays covered from below and above and the signal leaves the route between the planes.
+
+| Pin | Layer | Where |
+| --- | --- | --- |
+| `start` | Metal2 | the outer end of the stub at the first point |
+| `end` | Metal2 | the outer end of the stub at the last point |
+| `shield` | Metal3 | the two tie pads nearest the first point |
+
+`info` holds `net`, `shield`, `length` (the centre-line length), `width`, `space`, `shield_width` and `plane_width` in dbu, `sides`, `ties`, `pin_layers` and `capacitance`, the wiring capacitance of the signal to the shield net in fF per um of route.
+
+### Capacitance per um
+
+`line_capacitance(width, spaces, plane_reach)` gives the capacitance of a Metal3 line to the planes and side shields in fF/um, from the drawn width, the space to each side shield (None for a side without one) and how far the planes reach beyond each edge of the line. It adds the plate capacitance to Metal1 and Metal5, the sidewall to each shield, and the part of each edge's fringe that lands on the planes before it reaches a neighbour. It uses the coefficients of the kit's Magic extraction rules, which `kit.METAL3_PLATE`, `kit.METAL3_FRINGE` and `kit.METAL3_SIDEWALL` hold. The fringe share over a distance d is (2 / pi) atan(d / 2 um), with the 2 um fitted to Magic's extraction of a route with its shields 2 um away. The route adds the pads of an unshielded side.
+
+For the default sizes the line gives 0.1293 fF/um. That is the sum of 13.9 aF/um of plate, 78.9 aF/um of sidewall and 36.5 aF/um of fringe. The side shields take most of it, so a route with its shields 2 um away comes down to 0.114 fF/um and one with its shields at 0.24 um goes up to 0.41 fF/um.
 
 ## Checks
 
