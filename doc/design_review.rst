@@ -500,6 +500,17 @@ Findings
        comes to about 54,000 um2 against the 60,000 um2 limit.
      - Locked row ``area`` on the drawn xo32k, not built yet, and the
        ``xo_ccap.area_um2`` figure of ``signoff run``.
+   * - R38 The kit's DRC deck passes two wide lines that are too close
+     - The deck finds M1.e and Mn.e as a separation of the metal from its own
+       wide part. Two 0.4 um Metal1 lines 0.21 um apart over 5 um break M1.e
+       as the rule is written, yet the deck wrote no M1.e item for them, and
+       it does flag a 0.2 um line 0.2 um from a 0.31 um line.
+     - low
+     - The project's wide-metal check measures every facing pair of edges and
+       flags such pairs. ``make wide_metal`` runs it on every block.
+     - ``test_kit_deck_on_notches_slants_and_wide_pairs`` in
+       ``tests/test_wide_metal.py``, which fails if a later deck starts to
+       flag the pair.
 
 Runs
 ----

@@ -40,7 +40,7 @@ def route_gds(options, path):
 
 
 def main():
-    print(f"| width, um | space, um | sides | cover, um | drawn, fF/um | extracted, fF/um | difference |")
+    print("| width, um | space, um | sides | cover, um | drawn, fF/um | extracted, fF/um | difference |")
     print("|---|---|---|---|---|---|---|")
     with tempfile.TemporaryDirectory() as folder:
         for number, options in enumerate(VARIANTS):

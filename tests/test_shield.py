@@ -89,6 +89,16 @@ def test_exits_leave_on_metal2_past_the_planes():
     assert part.info["pin_layers"] == {"start": "Metal2", "end": "Metal2", "shield": "Metal3"}
 
 
+@pytest.mark.parametrize("points", [[(0, 0), (60, 0)], [(60, 0), (0, 0)], [(0, 60), (0, 0)]])
+def test_shield_pins_are_the_tie_pads_nearest_the_first_point(points):
+    layout, part = draw(points)
+    start = part.pins["start"][0].center()
+    pads = [box.center() for box in part.pins["shield"]]
+    assert len(pads) == 2
+    assert all(abs(pad.distance(start) - pads[0].distance(start)) < 1 for pad in pads)
+    assert max(pad.distance(start) for pad in pads) < 3500
+
+
 def test_part_names_its_shield_net():
     layout, part = draw([(0, 0), (50, 0)], shield="vss")
     assert part.info["shield"] == "vss"
@@ -133,6 +143,8 @@ def test_refuses_a_bad_route(points, message):
 
 @pytest.mark.parametrize("options, message", [
     ({"width": 0.15}, "width"),
+    ({"width": 0.305}, "10 nm"),
+    ({"shield_width": 0.315}, "10 nm"),
     ({"space": 0.2}, "space"),
     ({"sides": "left"}, "sides"),
     ({"sides": ("up",)}, "sides"),

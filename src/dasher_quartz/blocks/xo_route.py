@@ -28,9 +28,9 @@ def build(layout, name="xo_route", length=LENGTH):
     for part in (xa, xb):
         top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans()))
 
-    # Label the start of each signal and one tie pad of the shield
+    # Label the start of each signal and the first tie pad of XA's lower shield
     labels = [("xa", "Metal2", xa.pins["start"][0]), ("xb", "Metal2", xb.pins["start"][0]),
-              ("vss", "Metal3", xa.pins["shield"][0])]
+              ("vss", "Metal3", xa.pins["shield"][1])]
     for net, layer_name, box in labels:
         top.shapes(kit.layer(layout, f"{layer_name}.pin")).insert(box)
         top.shapes(kit.layer(layout, f"{layer_name}.text")).insert(db.Text(net, db.Trans(box.center().to_v())))

@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from .. import kit
-from .part import Part, add_box, add_region, cell_name, region, size
+from .part import Part, add_box, add_region, cell_name, size
 
 SIDES = ("left", "right")
 
@@ -80,7 +80,7 @@ def tie_points(corners, clear, pitch, corner_clear):
 
 
 def pad_box(centre, step, across, along):
-    """A box centred on a point, along long in the segment direction."""
+    """A box centred on a point, across wide and along long in the segment's direction."""
     half_across, half_along = across // 2, along // 2
     if step[0]:
         return db.Box(centre.x - half_along, centre.y - half_across, centre.x + half_along, centre.y + half_across)
@@ -118,6 +118,10 @@ def shielded_route(layout, points, *, width=0.3, space=1.0, shield_width=0.3, co
         raise ValueError(f"net and shield must be two different net names, not {net!r} and {shield!r}")
     if signal < CUT + 2 * 5 or wall < CUT + 2 * 5:
         raise ValueError("the route and its shields must be wide enough for a via with its enclosure")
+
+    # Keep every edge and via centre on the 5 nm grid, which odd widths in 5 nm steps would leave
+    if signal % 10 or wall % 10:
+        raise ValueError(f"width and shield_width must be whole multiples of 10 nm, not {width} and {shield_width} um")
     cell = layout.create_cell(cell_name(layout, name, "shielded_route"))
 
     # Keep the space beside any wide line
@@ -177,7 +181,7 @@ def shielded_route(layout, points, *, width=0.3, space=1.0, shield_width=0.3, co
                                         signal, abs(far.x - back.x) + abs(far.y - back.y)))
         pin_centre = db.Point(far.x - out[0] * signal // 2, far.y - out[1] * signal // 2)
         pins[key].append(pad_box(pin_centre, out, signal, signal))
-    pins["shield"] = sorted(ties, key=lambda box: (box.left, box.bottom))[:2]
+    pins["shield"] = ties[:2]
 
     info = {
         "net": net,

@@ -86,7 +86,7 @@ GUARDS FAIL TOP: substrate ring around dev_a and 1 more cell has a gap: the Acti
 
 ## The bias_ref result
 
-This command printed the result below on `build/gds/bias_ref.gds`, drawn by `make gds`.
+This command printed the result below on `build/gds/bias_ref.gds`, drawn by the CI run of a clean clone of commit 09314e3. That CI run printed the same last line through `make guards`, and passed xo_ccap and xo_route as well.
 
 ```
 $ PYTHONPATH=src python3 -m dasher_quartz.checks.guards build/gds/bias_ref.gds bias_ref

@@ -83,7 +83,7 @@ PDK_ROOT=/opt/pdk PYTHONPATH=src python3 -m dasher_quartz.checks.wide_metal buil
 PDK_ROOT=/opt/pdk PYTHONPATH=src python3 -m dasher_quartz.checks.wide_metal build/gds/xo_ccap.gds xo_ccap
 ```
 
-These ran on the working tree based on commit 523ba91, and both blocks pass.
+These ran in a clean clone of commit 09314e3 on the GDS that its CI run drew, and both blocks pass. That CI run printed the same last lines through `make wide_metal`, where xo_route passes too.
 
 | Block | Layer and rule | Wide pieces | Least space beside a wide piece | Violations |
 |---|---|---|---|---|
@@ -98,6 +98,7 @@ bias_ref has no Metal5 or TopMetal2, and xo_ccap has no Metal1, Metal2 or TopMet
 ```
 WIDE-METAL PASS bias_ref: 8 rules on Metal1, Metal2, Metal3, Metal4, 4 wide pieces, no space below the limits, no metal on Metal5, TopMetal2
 WIDE-METAL PASS xo_ccap: 6 rules on Metal3, Metal4, Metal5, 41 wide pieces, no space below the limits, no metal on Metal1, Metal2, TopMetal2
+WIDE-METAL PASS xo_route: 10 rules on Metal1, Metal2, Metal3, Metal4, Metal5, 2 wide pieces, no space below the limits, no metal on TopMetal2
 ```
 
 The kit deck, run with `-rd tables="metal1 metaln topmetal2"` and the other switches above, wrote no item for either block.

@@ -1,6 +1,6 @@
 # xo_route, the shielded XA and XB routes
 
-xo_route is a test layout of the two crystal pins' wiring. It draws XA and XB as two shielded routes side by side, 200 um long, the way xo32k will run them from the core to its pins. It gives the wiring capacitance per um that the core study counts, and it gives the guard check and the wide-metal check a block with shields to read. It is drawn by `make gds` and checked by `make checks`, but it is not signed off. The sign-off's LVS refuses a schematic with no device, and xo_route holds wiring only, so it has no schematic and is not in `signoff/xo32k.toml`. CI therefore runs no kit DRC on it. The kit's two KLayout decks, `ihp-sg13g2.drc` and `sg13g2_maximal.drc`, run by hand in flat mode on `build/gds/xo_route.gds` of the working tree that became the commit which added xo_route, found no error.
+xo_route is a test layout of the two crystal pins' wiring. It draws XA and XB as two shielded routes side by side, 200 um long, the way xo32k will run them from the core to its pins. It gives the wiring capacitance per um that the core study counts, and it gives the guard check and the wide-metal check a block with shields to read. It is drawn by `make gds` and checked by `make checks`, but it is not signed off. The sign-off's LVS refuses a schematic with no device, and xo_route holds wiring only, so it has no schematic and is not in `signoff/xo32k.toml`. CI therefore runs no kit DRC on it. The kit's two KLayout decks, `ihp-sg13g2.drc` and `sg13g2_maximal.drc`, run by hand in flat mode on the `build/gds/xo_route.gds` that CI drew in a clean clone of commit 09314e3, found no error.
 
 ## Design
 
@@ -39,9 +39,9 @@ The test `test_extracted_route_capacitance_matches_the_drawn_figure` in `tests/t
 | extracted, XA to the substrate, from the exit stubs beyond the planes | 0.22 fF |
 | extracted, all of XA's wiring | 25.93 fF, against 0.5 pF for each pin |
 
-These figures come from `PDK_ROOT=/opt/pdk PYTHONPATH=src python3 -m pytest -q -s tests/test_shield.py` on the working tree that became the commit which added xo_route.
+These figures come from `PDK_ROOT=/opt/pdk PYTHONPATH=src python3 -m pytest -q -s tests/test_shield.py` in a clean clone of commit 09314e3, whose CI run passed the same tests.
 
-The fringe share in the drawn figure is fitted to Magic's extraction of a route with its shields 2 um away, and the coefficients are Magic's own. So the comparison shows that the drawn figure follows the extractor over sizes, and that the shields and planes are drawn where the figure assumes them. It is not a field solver's check of the extractor. `scripts/route_capacitance.py` draws single 100 um routes of other sizes and prints both figures for each.
+The fringe share in the drawn figure is fitted to Magic's extraction of a route with its shields 2 um away, and the coefficients are Magic's own. So the comparison shows that the drawn figure follows the extractor over sizes, and that the shields and planes are drawn where the figure assumes them. It is not a field solver's check of the extractor. `scripts/route_capacitance.py` draws single 100 um routes of other sizes and prints both figures for each. It gave the table below in a clean clone of commit 09314e3.
 
 | Width, um | Space, um | Side shields | Drawn, fF/um | Extracted, fF/um |
 | --- | --- | --- | --- | --- |

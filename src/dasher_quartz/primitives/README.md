@@ -203,7 +203,7 @@ At each end the signal drops through a Via2 onto a Metal2 stub that runs out bey
 | --- | --- | --- |
 | `start` | Metal2 | the outer end of the stub at the first point |
 | `end` | Metal2 | the outer end of the stub at the last point |
-| `shield` | Metal3 | the two tie pads nearest the first point |
+| `shield` | Metal3 | the two tie pads nearest the first point, the left one first |
 
 `info` holds `net`, `shield`, `length` (the centre-line length), `width`, `space`, `shield_width` and `plane_width` in dbu, `sides`, `ties`, `pin_layers` and `capacitance`, the wiring capacitance of the signal to the shield net in fF per um of route.
 
