@@ -29,29 +29,26 @@ build/gds/%.gds: $(SOURCES)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/build_gds.py -rd cell=$* -rd output=$@
 	@test -s $@ || { echo "$(KLAYOUT) wrote no layout to $@" >&2; rm -f $@; exit 1; }
 
+# Run one check module on each cell of a list, stopping at the first that fails
+check_each = @for cell in $(2); do \
+	PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.$(1) build/gds/$$cell.gds $$cell || exit 1; \
+done
+
 # Check substrate tie distance, which the kit deck checks only loosely
 latchup: gds
-	@for cell in $(LATCHUP_CELLS); do \
-		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.latchup build/gds/$$cell.gds $$cell || exit 1; \
-	done
+	$(call check_each,latchup,$(LATCHUP_CELLS))
 
 # Hold each declared matched group to its array's centre
 centroid: gds
-	@for cell in $(CENTROID_CELLS); do \
-		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.centroid build/gds/$$cell.gds $$cell || exit 1; \
-	done
+	$(call check_each,centroid,$(CENTROID_CELLS))
 
 # Check the space beside wide metal lines on every block
 wide_metal: gds
-	@for cell in $(CELLS); do \
-		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.wide_metal build/gds/$$cell.gds $$cell || exit 1; \
-	done
+	$(call check_each,wide_metal,$(CELLS))
 
 # Hold every block's guard rings and shields to what it declares
 guards: gds
-	@for cell in $(CELLS); do \
-		PYTHONPATH=src $(PYTHON) -m dasher_quartz.checks.guards build/gds/$$cell.gds $$cell || exit 1; \
-	done
+	$(call check_each,guards,$(CELLS))
 
 # Run the project's own layout checks
 checks: latchup centroid wide_metal guards

@@ -1,6 +1,5 @@
 """Common-centroid check."""
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass, field
@@ -9,6 +8,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from .. import kit
+from . import layout_parser
 from ..primitives.transistors import DUMMY, check_order
 from .latchup import open_layout
 
@@ -475,12 +475,8 @@ def show(result, say):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m dasher_quartz.checks.centroid",
-        description="Check that matched capacitor groups and transistor rows sit on their common centre.",
-    )
-    parser.add_argument("gds", help="GDS or OASIS file")
-    parser.add_argument("top", help="top cell name")
+    parser = layout_parser(
+        "centroid", "Check that matched capacitor groups and transistor rows sit on their common centre.")
     parser.add_argument("specs", nargs="*", metavar="SPEC",
                         help="caps:NAME=TOPNET/BOTTOMNET or row:ROWCELL=ORDER, "
                              "by default those of dasher_quartz.blocks.CENTROIDS[TOP]")

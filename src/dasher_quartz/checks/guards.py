@@ -1,6 +1,5 @@
 """Guard ring and shield check."""
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass
@@ -8,6 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import kit
+from . import layout_parser
 from .centroid import flat_copy, label_nets, trace_stack
 from .latchup import layer_region, open_layout
 
@@ -539,12 +539,8 @@ def guard_faults(layout_or_path, top_name, declarations, *, report=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m dasher_quartz.checks.guards",
-        description="Check that the guard rings and shields a block declares are drawn, from its GDS alone.",
-    )
-    parser.add_argument("gds", help="GDS or OASIS file")
-    parser.add_argument("top", help="top cell name")
+    parser = layout_parser(
+        "guards", "Check that the guard rings and shields a block declares are drawn, from its GDS alone.")
     parser.add_argument("specs", nargs="*", metavar="SPEC",
                         help="ring:KIND/NET=CELL,CELL or shield:NET/LAYER=SHIELD/BELOW/ABOVE, "
                              "by default those of dasher_quartz.blocks.GUARDS[TOP]")

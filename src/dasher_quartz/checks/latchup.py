@@ -1,6 +1,5 @@
 """Substrate tie distance check (LU.b)."""
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -11,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import kit
+from . import layout_parser
 
 LIMIT = kit.rule("LU.b")
 
@@ -376,12 +376,7 @@ def substrate_tie_distance(layout_or_path, top_cell_name, limit_um=LIMIT, *, rep
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m dasher_quartz.checks.latchup",
-        description="Check LU.b: N+ Activ in PWell within the limit of a substrate tie.",
-    )
-    parser.add_argument("gds", help="GDS or OASIS file")
-    parser.add_argument("top", help="top cell name")
+    parser = layout_parser("latchup", "Check LU.b: N+ Activ in PWell within the limit of a substrate tie.")
     parser.add_argument("--limit", type=float, default=LIMIT, help=f"limit in um, {LIMIT:g} by default")
     arguments = parser.parse_args(argv)
 

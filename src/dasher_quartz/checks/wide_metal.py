@@ -1,6 +1,5 @@
 """Wide-metal spacing check."""
 
-import argparse
 import math
 import sys
 from collections import defaultdict
@@ -10,6 +9,7 @@ from fractions import Fraction
 import klayout.db as db
 
 from .. import kit
+from . import layout_parser
 from .latchup import layer_region, open_layout
 
 # Rules of each metal, by their names in the kit module
@@ -423,12 +423,8 @@ def wide_metal_spacing(layout_or_path, top_cell_name, *, report=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m dasher_quartz.checks.wide_metal",
-        description="Check the spaces beside wide metal lines: M1.e, M1.f, Mn.e, Mn.f and TM2.bR.",
-    )
-    parser.add_argument("gds", help="GDS or OASIS file")
-    parser.add_argument("top", help="top cell name")
+    parser = layout_parser(
+        "wide_metal", "Check the spaces beside wide metal lines: M1.e, M1.f, Mn.e, Mn.f and TM2.bR.")
     arguments = parser.parse_args(argv)
 
     print(f"reading {arguments.gds}", flush=True)

@@ -127,7 +127,8 @@ def shielded_route(layout, points, *, width=0.3, space=1.0, shield_width=0.3, co
     # Keep the space beside any wide line
     needed = wide_space(signal, wall)
     if gap < needed:
-        raise ValueError(f"space {gap / 1000:.3f} um is below the {needed / 1000:.3f} um that the wide-metal rules need")
+        raise ValueError(f"space {gap / 1000:.3f} um is below the {needed / 1000:.3f} um "
+                         f"that the wide-metal rules need")
 
     # Draw the signal
     line = strip(corners, signal)
@@ -223,7 +224,8 @@ def line_capacitance(width, spaces, plane_reach):
     """
     values = [width, plane_reach] + [space for space in spaces if space is not None]
     if len(spaces) != 2 or any(isinstance(v, bool) or not isinstance(v, (int, float)) or not v > 0 for v in values):
-        raise ValueError(f"give a width, two spaces (or None) and a plane reach in um, not {width!r}, {spaces!r}, {plane_reach!r}")
+        raise ValueError(f"give a width, two spaces (or None) and a plane reach in um, "
+                         f"not {width!r}, {spaces!r}, {plane_reach!r}")
     plate = sum(kit.METAL3_PLATE.values()) * width
     fringe = sum(kit.METAL3_FRINGE.values())
     coefficient, offset = kit.METAL3_SIDEWALL
