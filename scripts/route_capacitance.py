@@ -11,6 +11,7 @@ import klayout.db as db
 
 from dasher_quartz import kit, magic
 from dasher_quartz.primitives import shielded_route
+from dasher_quartz.primitives.part import pin_label
 
 LENGTH = 100.0
 
@@ -33,8 +34,8 @@ def route_gds(options, path):
     part = shielded_route(layout, [(0, 0), (LENGTH, 0)], net="sig", **options)
     top = layout.create_cell("route")
     top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans()))
-    for net, layer_name, box in (("sig", "Metal2", part.pins["start"][0]), ("vss", "Metal3", part.pins["shield"][0])):
-        top.shapes(kit.layer(layout, f"{layer_name}.text")).insert(db.Text(net, db.Trans(box.center().to_v())))
+    pin_label(top, "Metal2", "sig", part.pins["start"][0])
+    pin_label(top, "Metal3", "vss", part.pins["shield"][0])
     layout.write(str(path))
     return part
 

@@ -276,6 +276,24 @@ def test_ring_without_contacts_on_one_side_fails(side):
     assert faults == [f"substrate ring around dev_a and 1 more cell has no contact on its {side} side"]
 
 
+@pytest.mark.parametrize("gap, passes", [(12.0, True), (12.01, False)])
+def test_tie_activ_beyond_its_contacts_just_past_lu_d1(gap, passes):
+    # Leave the bottom side two contacts, one at each end, so that the Activ between them reaches
+    # gap / 2 beyond each: 6.000 um passes LU.d1 and 6.005 um fails it
+    layout, top = new_layout()
+    place_devices(layout, top)
+    right = round(1.0 + gap - 0.14, 3)
+    cell = draw_ring(layout, top, hole=(1.0, 1.0, right, 4.0), bare_side="bottom")
+    for left in (0.77, round(0.93 + gap, 3)):
+        draw(cell, "Cont", (left, 0.77, round(left + 0.16, 3), 0.93))
+    faults = check(layout, (SUBSTRATE,))
+    if passes:
+        assert faults == []
+    else:
+        assert faults == ["substrate ring around dev_a and 1 more cell has tie Activ 6.005 um beyond the contacts "
+                          "of its bottom side, more than the 6 um of LU.d1"]
+
+
 @pytest.mark.parametrize("side", ["bottom", "right", "top"])
 def test_ring_without_metal1_over_one_side_fails(side):
     """The left side keeps the Metal1 pad of its via stack over one contact, so it is left out."""

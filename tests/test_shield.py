@@ -10,7 +10,7 @@ from dasher_quartz import kit, magic
 from dasher_quartz.blocks import xo_route
 from dasher_quartz.checks.guards import Shield, guard_faults
 from dasher_quartz.primitives import line_capacitance, shielded_route
-from dasher_quartz.primitives.part import region
+from dasher_quartz.primitives.part import pin_label, region
 from dasher_quartz.primitives.shield import END_CLEAR, wide_space
 
 def draw(points, **options):
@@ -278,8 +278,8 @@ def test_a_route_without_its_upper_plane_fails_the_shield_check(tmp_path):
     top = layout.create_cell("TOP")
     top.insert(db.CellInstArray(part.cell.cell_index(), db.Trans()))
     part.cell.shapes(kit.layer(layout, "Metal5")).clear()
-    for net, layer_name, box in (("xa", "Metal2", part.pins["start"][0]), ("vss", "Metal3", part.pins["shield"][0])):
-        top.shapes(kit.layer(layout, f"{layer_name}.text")).insert(db.Text(net, db.Trans(box.center().to_v())))
+    pin_label(top, "Metal2", "xa", part.pins["start"][0])
+    pin_label(top, "Metal3", "vss", part.pins["shield"][0])
     faults = guard_faults(layout, "TOP", (Shield("xa", "Metal3", "vss", "Metal1", "Metal5"),), report=print)
     assert faults and all("Metal5" in fault for fault in faults)
     assert math.isfinite(part.info["capacitance"])

@@ -78,7 +78,6 @@ RULES = {
     "M1.f.run": 10.0,   # parallel run above which M1.f applies
     "M2.a": 0.20,       # Metal2 width
     "M2.b": 0.21,       # Metal2 space
-    "M2.e": 0.24,       # Metal2 space next to wide lines
     "Mn.e": 0.24,       # Metal2 to Metal5 space next to wide lines
     "Mn.e.width": 0.39, # Metal2 to Metal5 width above which Mn.e applies
     "Mn.e.run": 1.0,    # parallel run above which Mn.e applies
@@ -87,7 +86,6 @@ RULES = {
     "Mn.f.run": 10.0,   # parallel run above which Mn.f applies
     "M3.a": 0.20,       # Metal3 width
     "M3.b": 0.21,       # Metal3 space
-    "TM2.b": 2.0,       # TopMetal2 space
     "TM2.bR": 5.0,      # TopMetal2 space next to wide lines
     "TM2.bR.width": 5.0,  # TopMetal2 width above which TM2.bR applies
     "TM2.bR.run": 50.0, # parallel run above which TM2.bR applies

@@ -2,8 +2,8 @@
 
 import klayout.db as db
 
-from .. import kit
 from ..primitives.capacitors import CapGroup, cap_array, unit_side
+from ..primitives.part import pin_label
 
 # Coupling capacitance of each group, in farad
 CAPACITANCE = 0.5e-12
@@ -46,10 +46,7 @@ def build(layout, name="xo_ccap", capacitance=CAPACITANCE, order=ORDER):
 
     # Label every port on its metal
     for net in PORTS:
-        layer_name = array.info["pin_layers"][net]
-        box = array.pins[net][0]
-        top.shapes(kit.layer(layout, f"{layer_name}.pin")).insert(box)
-        top.shapes(kit.layer(layout, f"{layer_name}.text")).insert(db.Text(net, db.Trans(box.center().to_v())))
+        pin_label(top, array.info["pin_layers"][net], net, array.pins[net][0])
     return top
 
 

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from .. import kit
 from ..checks.guards import Shield
+from ..primitives.part import pin_label
 from ..primitives.shield import shielded_route
 
 # Route length and signal width, in um
@@ -32,7 +33,6 @@ def build(layout, name="xo_route", length=LENGTH):
     labels = [("xa", "Metal2", xa.pins["start"][0]), ("xb", "Metal2", xb.pins["start"][0]),
               ("vss", "Metal3", xa.pins["shield"][1])]
     for net, layer_name, box in labels:
-        top.shapes(kit.layer(layout, f"{layer_name}.pin")).insert(box)
-        top.shapes(kit.layer(layout, f"{layer_name}.text")).insert(db.Text(net, db.Trans(box.center().to_v())))
+        pin_label(top, layer_name, net, box)
     return top
 

@@ -9,6 +9,7 @@ import klayout.db as db
 from .. import kit
 from . import layout_parser
 from .centroid import flat_copy, label_nets, trace_stack
+from ..primitives.rings import side_stretches
 from .latchup import layer_region, open_layout
 
 KINDS = ("substrate", "nwell")
@@ -162,15 +163,6 @@ def square_um(region, dbu):
 def outline(polygon):
     """The outer contour of a polygon, holes filled."""
     return db.Polygon(list(polygon.each_point_hull()))
-
-
-def holes_box(polygon):
-    """The bounding box of every hole of a polygon."""
-    box = db.Box()
-    for hole in range(polygon.holes()):
-        for point in polygon.each_point_hole(hole):
-            box += point
-    return box
 
 
 def encloses(polygon, group):
@@ -353,32 +345,23 @@ def implant_faults(scene, ring, activ):
     return [f"is drawn on {drawn}, where a {ring.kind} tie needs {wanted} alone"]
 
 
-def side_bands(polygon):
-    """The band of each side of a ring, between its outer contour and the box of its holes."""
-    outer = polygon.bbox()
-    inner = holes_box(polygon)
-    return {
-        "left": db.Box(outer.left, outer.bottom, inner.left, outer.top),
-        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-        "right": db.Box(inner.right, outer.bottom, outer.right, outer.top),
-        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
-    }
-
-
-def tie_faults(scene, ring, polygon, activ, say):
-    """Contacts with Metal1 on each side, and the ring's net against its declared label."""
+def tie_faults(scene, ring, activ, say):
+    """Contacts with Metal1 on each side within LU.d or LU.d1, and the ring's net against its declared label."""
     faults = []
     contacts = scene.contacts.inside(activ)
     covered = contacts.inside(scene.metal1)
+    rule = "LU.d1" if ring.kind == "substrate" else "LU.d"
+    longest = kit.to_dbu(kit.rule(rule))
     counts = []
-    for side, band in side_bands(polygon).items():
-        on_side = contacts.overlapping(db.Region(band))
-        under = covered.overlapping(db.Region(band))
-        counts.append(f"{side} {on_side.count()}")
-        if on_side.is_empty():
+    for side, (owned, stretch) in side_stretches(activ, contacts).items():
+        counts.append(f"{side} {len(owned)}")
+        if not owned:
             faults.append(f"has no contact on its {side} side")
-        elif under.is_empty():
+        elif not any(covered.interacting(db.Region(box)).count() for box in owned):
             faults.append(f"has no Metal1 over the contacts of its {side} side")
+        elif stretch > longest:
+            faults.append(f"has tie Activ {stretch * scene.dbu:.3f} um beyond the contacts of its {side} side, "
+                          f"more than the {kit.rule(rule):g} um of {rule}")
     say(f"  contacts: {', '.join(counts)}, {covered.count()} of {contacts.count()} under Metal1")
     if covered.is_empty():
         faults.append(f"is untied: no contact with Metal1 joins its Activ to {ring.net!r}")
@@ -452,7 +435,7 @@ def ring_faults(scene, ring, say):
         hint = nearer_ring(scene, polygon, pieces, group, group_activ) if closed else None
         return faults + ([f"{wrong[0]}, and {hint}"] if hint else wrong)
     say(f"  implant: {'P+ Activ outside NWell' if ring.kind == 'substrate' else 'N+ Activ inside NWell'}")
-    return faults + tie_faults(scene, ring, polygon, activ, say)
+    return faults + tie_faults(scene, ring, activ, say)
 
 
 def shield_faults(scene, shield, say):

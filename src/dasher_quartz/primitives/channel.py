@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from .. import kit
+from .part import pin_label
 
 # Wire sizes in dbu
 WIRE = 260
@@ -299,6 +300,4 @@ def drop(cell, x, track):
 
 def label(cell, net, x, track):
     """A Metal3 pin and text for a port on its track."""
-    draw(cell, "Metal3.pin", box_around(x, track, WIRE, WIRE))
-    text = db.Text(net, db.Trans(x, track))
-    cell.shapes(kit.layer(cell.layout(), "Metal3.text")).insert(text)
+    pin_label(cell, "Metal3", net, box_around(x, track, WIRE, WIRE))

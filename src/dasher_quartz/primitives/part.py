@@ -75,6 +75,13 @@ def add_region(cell, layer_name, shapes):
     cell.shapes(kit.layer(cell.layout(), layer_name)).insert(shapes)
 
 
+def pin_label(cell, layer_name, net, box):
+    """A pin box on a metal's pin layer and the net's text at its centre."""
+    layout = cell.layout()
+    cell.shapes(kit.layer(layout, f"{layer_name}.pin")).insert(box)
+    cell.shapes(kit.layer(layout, f"{layer_name}.text")).insert(db.Text(net, db.Trans(box.center().to_v())))
+
+
 def pin_box(centre_x, top):
     """A square Metal1 pin box hanging from the top edge."""
     half = PIN // 2

@@ -136,10 +136,18 @@ def untied_sides(cell, longest=None):
     if longest is None:
         tie_rule = "LU.d" if region(cell, "pSD").is_empty() else "LU.d1"
         longest = rule_dbu(tie_rule)
-    hull = activ.bbox()
-    contacts = [polygon.bbox() for polygon in (region(cell, "Cont") & activ).each()]
+    stretches = side_stretches(activ, region(cell, "Cont") & activ)
+    return [side for side in SIDES if not stretches[side][0] or stretches[side][1] > longest]
 
-    # Give each contact to its nearest side, or to both sides at a corner
+
+def side_stretches(activ, contacts):
+    """For each side of a tie ring, its contacts and the longest stretch of its Activ beyond them, in dbu.
+
+    Each contact goes to its nearest side of the Activ's bounding box, or to both
+    sides at a corner, when it lies within SIDE_BAND of it. A side without
+    contacts has the stretch None.
+    """
+    hull = activ.bbox()
     depths = {
         "left": lambda box: box.left - hull.left,
         "bottom": lambda box: box.bottom - hull.bottom,
@@ -147,25 +155,24 @@ def untied_sides(cell, longest=None):
         "top": lambda box: hull.top - box.top,
     }
     owned = {side: [] for side in SIDES}
-    for box in contacts:
+    for box in (polygon.bbox() for polygon in contacts.each()):
         depth = {side: measure(box) for side, measure in depths.items()}
         nearest = min(depth.values())
         for side in SIDES:
             if depth[side] == nearest < SIDE_BAND:
                 owned[side].append(box)
 
-    untied = []
+    found = {}
     for side in SIDES:
         upright = side in ("left", "right")
         start, stop = (hull.bottom, hull.top) if upright else (hull.left, hull.right)
         spans = sorted((box.bottom, box.top) if upright else (box.left, box.right) for box in owned[side])
         if not spans:
-            untied.append(side)
+            found[side] = ([], None)
             continue
 
-        # Check the Activ left beyond the contacts at the ends and between them
+        # Measure the Activ left beyond the contacts at the ends and between them
         stretches = [spans[0][0] - start, stop - spans[-1][1]]
         stretches += [(later[0] - earlier[1]) / 2 for earlier, later in zip(spans, spans[1:])]
-        if max(stretches) > longest:
-            untied.append(side)
-    return untied
+        found[side] = (owned[side], max(stretches))
+    return found

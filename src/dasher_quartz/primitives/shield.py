@@ -5,6 +5,7 @@ import math
 import klayout.db as db
 
 from .. import kit
+from .channel import box_around
 from .part import Part, add_box, add_region, cell_name, size
 
 SIDES = ("left", "right")
@@ -81,10 +82,9 @@ def tie_points(corners, clear, pitch, corner_clear):
 
 def pad_box(centre, step, across, along):
     """A box centred on a point, across wide and along long in the segment's direction."""
-    half_across, half_along = across // 2, along // 2
     if step[0]:
-        return db.Box(centre.x - half_along, centre.y - half_across, centre.x + half_along, centre.y + half_across)
-    return db.Box(centre.x - half_across, centre.y - half_along, centre.x + half_across, centre.y + half_along)
+        return box_around(centre.x, centre.y, along, across)
+    return box_around(centre.x, centre.y, across, along)
 
 
 def side_of(piece, corners, offset):

@@ -51,7 +51,7 @@ It then looks for the ring. A closed ring is an Activ polygon with at least one 
 |---|---|
 | closed | a closed ring encloses the group |
 | implant | a substrate ring's Activ lies wholly under pSD and clear of NWell, and an nwell ring's Activ lies wholly inside NWell and clear of pSD |
-| contacts | each of the ring's four sides carries a Cont on its Activ, with Metal1 over it |
+| contacts | each of the ring's four sides carries a Cont on its Activ with Metal1 over it, and no point of a side's tie Activ lies further beyond its contacts than LU.d1 (substrate) or LU.d (nwell), 6 um each |
 | tied | the ring's Activ reaches the declared net's label through Cont, Metal1, Via1 and so on up to the label's metal |
 | encloses | every group shape lies inside the ring's outer contour and none touches the ring |
 
@@ -86,7 +86,7 @@ GUARDS FAIL TOP: substrate ring around dev_a and 1 more cell has a gap: the Acti
 
 ## The bias_ref result
 
-This command printed the result below on `build/gds/bias_ref.gds`, drawn by the CI run of a clean clone of commit 09314e3. That CI run printed the same last line through `make guards`, and passed xo_ccap and xo_route as well.
+This command printed the result below on `build/gds/bias_ref.gds`, drawn by `make gds` from the commit that took the sides of a ring from `side_stretches()`. Before that commit the check counted a contact for every side whose band it lay in, and the NWell ring had 11 contacts on its left and right sides. The CI run of a clean clone of main printed the same last line through `make guards`, and passed xo_ccap and xo_route as well.
 
 ```
 $ PYTHONPATH=src python3 -m dasher_quartz.checks.guards build/gds/bias_ref.gds bias_ref
@@ -104,13 +104,13 @@ ring 2: nwell tie to 'vdd' around bias_ref_pmos_core, bias_ref_g2, bias_ref_pmos
   group: 28 shapes in (1.070, 43.280; 480.600, 45.830) um
   ring: Activ at (0.240, 42.760; 481.430, 46.480) um with 1 hole, 2 closed rings around the whole group
   implant: N+ Activ inside NWell
-  contacts: left 11, bottom 1415, right 11, top 1415, 2848 of 2848 under Metal1
+  contacts: left 9, bottom 1415, right 9, top 1415, 2848 of 2848 under Metal1
   tied to 'vdd' through Cont and the metal stack
   nwell ring around bias_ref_pmos_core and 2 more cells: PASS
 GUARDS PASS bias_ref: 2 rings and 0 shields as declared
 ```
 
-The substrate ring merges in Activ with the tie bar `bias_ref_ties` that crosses the block, which gives its polygon two holes. The contacts on the tie bar count for the ring but for none of its four sides. The NWell ring lies inside the substrate ring's hole, so two closed rings enclose the PMOS group, and the check takes the NWell ring as the innermost.
+The substrate ring merges in Activ with the tie bar `bias_ref_ties` that crosses the block, which gives its polygon two holes. Each contact goes to the nearest side of the ring's bounding box when it lies within 1 um of it, through `side_stretches()` of `src/dasher_quartz/primitives/rings.py`, which `untied_sides()` uses too. A corner contact goes to both sides that meet there, and the contacts of the tie bar count for the left or right side near the bar's ends and for no side in between. The NWell ring lies inside the substrate ring's hole, so two closed rings enclose the PMOS group, and the check takes the NWell ring as the innermost.
 
 ## Declaring on the command line
 
@@ -131,4 +131,4 @@ The check judges one ring for each declaration. A group that needs two rings sid
 
 A group that pokes out of its own ring but stays inside a larger ring is judged against the larger ring. It fails on that ring's implant when the kinds differ. When the larger ring is of the declared kind and tied to the declared net, the group passes, because that ring encloses it as declared.
 
-The check does not measure how far a tie reaches. LU.b is the latch-up check's work, and the length of tie Activ beyond the contacts (LU.d and LU.d1) stays with `untied_sides()` in `src/dasher_quartz/primitives/rings.py`. The trace stops at TopMetal1, the highest metal that carries labels.
+The check does not measure how far a tie reaches into the group, which is LU.b and the latch-up check's work. The trace stops at TopMetal1, the highest metal that carries labels.

@@ -224,6 +224,7 @@ Every check reads the drawn geometry and raises `ValueError` when it can't run, 
 | `count_squares(cell)` | the sum of length over width of every PolyRes body, with the length taken between its two GatPoly heads |
 | `ring_gaps(cell, layer_name)` | the stretches of the ring outline missing on a layer, empty for a closed ring |
 | `untied_sides(cell)` | the sides of a tie ring without contacts, or with tie Activ reaching more than 6 um beyond them (LU.d, LU.d1) |
+| `side_stretches(activ, contacts)` | for each side of a tie ring given as regions, its contacts and the longest stretch of Activ beyond them in dbu, which `untied_sides` and the guard check read |
 
 The rppd PCell draws its body only on PolyRes, with GatPoly in the heads, which is what `count_squares` reads.
 
