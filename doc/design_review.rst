@@ -17,7 +17,8 @@ afterwards. R23 comes from the nodal model of the analysis module. R15 to R17
 come from a second reading of the plan, and their figures are hand estimates
 that nothing has simulated yet. R24 to R36 are the findings B1 to B13 of the
 second round of the design review, on the drawn reference and the core's bias,
-in the same order. R37 comes from the drawn coupling capacitors. Each failing case is told as it stood before the fix. R22
+in the same order. R37 comes from the drawn coupling capacitors, and R39 from
+the core study. Each failing case is told as it stood before the fix. R22
 went with the flat branch. R21 is fixed on the schematic, but the extracted
 netlist still misses at ss_cold (R26), and R23 has no fix yet.
 
@@ -215,8 +216,9 @@ Findings
      - Sense XA and XB separately and trim each pair's G2 to VDD/2 with a slow
        loop of its own. Check the DC level of both pins over mismatch samples
        before the core is drawn.
-     - The pin DC levels of xo_core over mismatch samples, not built yet
-       (pending row ``miss:pin_dc_mismatch``).
+     - ``test_pins_hold_over_mismatch`` in ``tests/test_xo_core.py``, 30
+       samples at each locked corner and both ends of the bias range, and
+       the pin tables of ``doc/core_study.md``.
    * - R16 A signed kick_growth lets a multivibrating core pass
      - ``kick_growth`` is one signed sample taken at the end of the run. A core
        that multivibrates and stops in a negative half cycle reads about -300,
@@ -400,9 +402,9 @@ Findings
      - high
      - Give each pin a slow loop of its own that trims its pair's G2 until
        the pin sits at VDD/2.
-     - The pin DC levels over 30 mismatch samples at both ends of the bias
-       range, not built yet, because the pin loops belong to the core study.
-       The pending row ``miss:pin_dc_mismatch`` stands until then.
+     - ``test_pins_hold_over_mismatch`` in ``tests/test_xo_core.py``, 30
+       samples at each locked corner and both ends of the bias range, and
+       the pin tables of ``doc/core_study.md``.
    * - R30 kick_growth reads one signed sample
      - The case of R16, found again on the revised plan. A sizing that
        multivibrates at 3 kHz with 300 mV and ends its 5 ms run in a negative
@@ -454,8 +456,10 @@ Findings
        of W 0.3 um and L 20 um leak 8.9 nA. Keep the leakage below a fifth of
        the lowest regulated pair current at ff_hot, and hold 4 U_T at the
        regulator's lowest current as well.
-     - The core study's table of leakage and V_GS at ff_hot at both ends of
-       the bias range, not built yet.
+     - ``test_nmos_drivers_leak_under_a_fifth_of_the_lowest_pair_current``
+       and the two clamp tests in ``tests/test_xo_core.py``. At the lowest
+       setting at ff_hot the NMOS clamp stays under 4 U_T, the expected
+       failure of pending row ``miss:clamp_vgs_lowest_ff_hot``.
    * - R34 The pin-loop range was sized to the wrong mismatch
      - With each pin held at VDD/2 and G1 equal to G2, the NMOS current
        minus the PMOS current over 30 mismatch samples has a mean of 41 %
@@ -466,8 +470,10 @@ Findings
      - high
      - Use large-area clamps, run clamp and driver at matched V_DS, and size
        the loop range from this Monte Carlo at both ends of the bias range.
-     - The core study's Monte Carlo of the pin imbalance and its pin DC
-       levels over 30 samples, not built yet.
+     - The imbalance columns of the mismatch table in
+       ``doc/core_study.md``, read from each trim over 30 samples at both
+       ends, against the trim's range of a sixth either way, and
+       ``test_imbalance_from_the_trim_matches_the_held_bench``.
    * - R35 A rectifier that drives the sink directly lacks the gain for the doubled-R1 row
      - At ss_cold the steady state needs about 41 % of the start-up line at
        R1 = 40 kOhm and 400 mV, and about 98 % at 80 kOhm and 460 mV. A
@@ -488,8 +494,9 @@ Findings
      - Use a transconductor-capacitor integrator biased from the unregulated
        line and preset at power-up, with its pole between 10 Hz and 300 Hz at
        every corner.
-     - The core study's loop pole and settling time at the three corners,
-       not built yet.
+     - The loop and power-up tables of ``doc/core_study.md`` at the three
+       corners, and ``test_loop_crossover_matches_the_hand_calculation`` and
+       ``test_pins_settle_after_power_up`` in ``tests/test_xo_core.py``.
    * - R37 The coupling-capacitor array is larger than its area estimate
      - The drawn xo_ccap, four 0.5 pF capacitors of two 12.86 um units each in
        a ring of 16 dummy units, with every track between two shields, is
@@ -511,6 +518,30 @@ Findings
      - ``test_kit_deck_on_notches_slants_and_wide_pairs`` in
        ``tests/test_wide_metal.py``, which fails if a later deck starts to
        flag the pair.
+   * - R39 The pin is a slow node, so an integrator alone cannot hold the pin loop's pole in its window
+     - Below 1 kHz each pin of the xo_core schematic looks like about 12 pF in
+       common mode and 10 pF in differential mode, since each gate follows
+       the opposite pin and its driver turns Cc into a transcapacitance of
+       the mirror ratio times Cc, and C0 adds 20 pF between the pins. The
+       drivers' output conductance is 1 nS to 5 nS, so the pin has a pole of
+       its own between a few hertz and about 60 Hz, inside the window of the
+       plan's integrating loop, and at the lowest setting the differential
+       conductance falls through zero near 300 Hz. A loop that only
+       integrates then has two poles near its crossover. Any trim that
+       covers the pairs' mismatch at nA currents also has far more gain than
+       such a loop can take, so the integral path runs on about a hundredth
+       of the transconductor's current, near 10 pA at ff_hot.
+     - medium
+     - A low-pass follower hides the pin's swing from the transconductor,
+       a proportional path of about 15 nS into the pin sets the crossover
+       near 200 Hz, and the integral path onto 3 pF trims G2 through a
+       degenerated pair on a copy of the regulated line. Both loops draw
+       about 22 nA at tt against the 8 nA of the plan's budget, and their
+       capacitors take about 5,300 um2.
+     - ``test_loop_crossover_matches_the_hand_calculation``,
+       ``test_proportional_path_matches_its_transconductance`` and
+       ``test_pins_settle_after_power_up`` in ``tests/test_xo_core.py``, and
+       the loop table of ``doc/core_study.md``.
 
 Runs
 ----

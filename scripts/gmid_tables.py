@@ -13,7 +13,7 @@ from dasher_quartz import spice
 from dasher_quartz.analysis import gmid
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-LENGTHS = (0.13, 0.5, 1.0, 2.0, 5.0, 10.0)
+LENGTHS = (0.13, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
 WIDTH = 1.0
 STEP = 0.02
 OUTPUT = gmid.TABLES / f"{gmid.KIT}.csv"

@@ -6,9 +6,14 @@ from pathlib import Path
 root = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(root / "src"))
 
-from dasher_quartz.blocks import bias_ref_devices, xo_ccap
+from dasher_quartz.blocks import bias_ref_devices, xo_ccap, xo_core_devices
 
-WRITERS = {"bias_ref": bias_ref_devices.netlist, "xo_ccap": xo_ccap.netlist}
+WRITERS = {
+    "bias_ref": bias_ref_devices.netlist,
+    "xo_ccap": xo_ccap.netlist,
+    "xo_core": xo_core_devices.netlist,
+    "xo32k": xo_core_devices.top_netlist,
+}
 
 
 def main(names):

@@ -1,5 +1,6 @@
 """Shared test fixtures."""
 
+import math
 import os
 import shutil
 import subprocess
@@ -64,6 +65,18 @@ def write_gds(layout, path):
     """Write a layout that a test drew to a GDS file."""
     layout.write(str(path))
     return path
+
+
+def unity_frequency(gain, low, high):
+    """Frequency in Hz where |gain| falls through 1 between low and high, by bisection in log frequency."""
+    assert abs(gain(low)) > 1 > abs(gain(high))
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(gain(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 def run_main(main, capsys, *arguments):

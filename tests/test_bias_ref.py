@@ -240,8 +240,8 @@ def ratio_errors_over_mismatch(folder, samples=30):
     bench = (ROOT / "benches" / "iref.sp").read_text()
     errors = {}
     for seed in range(1, samples + 1):
-        deck = (f"* iref mismatch sample {seed}\n.options seed={seed}\n"
-                f"{spice.header('tt').replace('mos_tt', 'mos_tt_mismatch')}.param vdd=1.2\n"
+        deck = (f"* iref mismatch sample {seed}\n"
+                f"{spice.header('tt', seed)}.param vdd=1.2\n"
                 f"{SCHEMATIC.read_text()}\n{bench}")
         values = spice.run(deck, folder / f"sample_{seed}", figures=("g1a_ratio_pct",))
         for name in bias_ref_devices.DESIGN_RATIOS:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import unity_frequency
 from dasher_quartz import loopgain, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,14 +42,7 @@ def hand_margins(gain, phase=None):
     Give the phase in degrees as a function where it passes -180 degrees.
     """
     phase = phase or (lambda f: math.degrees(cmath.phase(gain(f))))
-    low, high = 1.0, 1e8
-    for _ in range(200):
-        middle = math.sqrt(low * high)
-        if abs(gain(middle)) > 1:
-            low = middle
-        else:
-            high = middle
-    crossing = math.sqrt(low * high)
+    crossing = unity_frequency(gain, 1.0, 1e8)
     return 20 * math.log10(abs(gain(1.0))), crossing, 180 + phase(crossing)
 
 

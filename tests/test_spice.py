@@ -15,6 +15,23 @@ def test_unknown_corner_is_refused():
         spice.header("nokit")
 
 
+@pytest.mark.parametrize("corner, process", [("tt", "tt"), ("ss_cold", "ss"), ("ff_hot", "ff")])
+def test_header_with_a_seed_takes_the_mismatch_models(corner, process):
+    text = spice.header(corner, 7)
+    print(text)
+    assert text.startswith(".options seed=7\n")
+    assert f".lib cornerMOSlv.lib mos_{process}_mismatch\n" in text
+    assert f"mos_{process}\n" not in text
+    assert text.endswith(spice.header(corner).replace(f"mos_{process}\n", f"mos_{process}_mismatch\n"))
+
+
+@pytest.mark.parametrize("seed", [0, -1, True, 1.0, "1"])
+def test_header_refuses_a_seed_that_is_not_a_whole_number_from_1(seed):
+    with pytest.raises(spice.SpiceError, match="seed") as error:
+        spice.header("tt", seed)
+    print("refused:", error.value)
+
+
 def test_run_returns_printed_values(tmp_path):
     deck = f"""* divider
 {spice.header('tt')}

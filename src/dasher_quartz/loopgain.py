@@ -251,12 +251,11 @@ def peak(frequencies, gains):
     return 20 * math.log10(abs(gains[index])), frequencies[index]
 
 
-def margins(frequencies, gains):
-    """DC gain, unity-gain frequency and phase margin of a swept loop gain.
+def unity_crossings(frequencies, gains):
+    """Gain in dB, unwrapped phase in degrees and every 0 dB crossing (frequency, phase) of a sweep.
 
-    The phase is unwrapped from the lowest frequency, and the margin is
-    180 degrees plus the phase at the crossing. With several crossings, the
-    one with the least margin counts.
+    The phase is unwrapped from the lowest frequency, and each crossing is
+    interpolated in log frequency between its neighbouring points.
     """
     if len(frequencies) != len(gains) or len(frequencies) < 2:
         raise LoopError(f"sweep of {len(frequencies)} frequencies and {len(gains)} gains")
@@ -273,13 +272,6 @@ def margins(frequencies, gains):
         step = math.degrees(cmath.phase(gain)) - phases[-1]
         phases.append(phases[-1] + step - 360 * round(step / 360))
     levels = [20 * math.log10(abs(gain)) for gain in gains]
-    dc_gain, dc_phase = levels[0], phases[0]
-
-    # Refuse a loop that regenerates at DC with a gain of 1 or more
-    regenerative = abs(dc_phase) > 90
-    if regenerative and dc_gain >= 0:
-        raise LoopError(f"loop gain of {dc_gain:.2f} dB at {frequencies[0]:g} Hz has a phase of "
-                        f"{dc_phase:.1f} degrees, which is positive feedback that latches")
 
     # Find every crossing of 0 dB, in log frequency
     crossings = []
@@ -292,6 +284,25 @@ def margins(frequencies, gains):
         frequency = 10 ** (start + share * (stop - start))
         phase = phases[index] + share * (phases[index + 1] - phases[index])
         crossings.append((frequency, phase))
+    return levels, phases, crossings
+
+
+def margins(frequencies, gains):
+    """DC gain, unity-gain frequency and phase margin of a swept loop gain.
+
+    The phase is unwrapped from the lowest frequency, and the margin is
+    180 degrees plus the phase at the crossing. With several crossings, the
+    one with the least margin counts.
+    """
+    levels, phases, crossings = unity_crossings(frequencies, gains)
+    dc_gain, dc_phase = levels[0], phases[0]
+
+    # Refuse a loop that regenerates at DC with a gain of 1 or more
+    regenerative = abs(dc_phase) > 90
+    if regenerative and dc_gain >= 0:
+        raise LoopError(f"loop gain of {dc_gain:.2f} dB at {frequencies[0]:g} Hz has a phase of "
+                        f"{dc_phase:.1f} degrees, which is positive feedback that latches")
+
     if not crossings:
         state = "stays below" if dc_gain < 0 else "stays above"
         peak = max(range(len(levels)), key=lambda index: levels[index])

@@ -36,13 +36,25 @@ def models():
     return root
 
 
-def header(corner):
-    """Model and temperature lines for a locked corner."""
+def header(corner, seed=None):
+    """Model and temperature lines for a locked corner.
+
+    With a seed, the MOS devices take the kit's mismatch models of the corner
+    and ngspice draws them from that seed.
+    """
     if corner not in CORNERS:
         raise SpiceError(f"unknown corner {corner!r}")
     process, temp, _, passive = CORNERS[corner]
-    return (
-        f".lib cornerMOSlv.lib mos_{process}\n"
+    if seed is None:
+        lines = ""
+        library = f"mos_{process}"
+    elif isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise SpiceError(f"mismatch seed {seed!r} is not a whole number from 1")
+    else:
+        lines = f".options seed={seed}\n"
+        library = f"mos_{process}_mismatch"
+    return lines + (
+        f".lib cornerMOSlv.lib {library}\n"
         f".lib cornerRES.lib res_{passive}\n"
         f".lib cornerCAP.lib cap_{passive}\n"
         f".temp {temp}\n"

@@ -34,7 +34,12 @@ def r1_segment():
 
 @dataclass(frozen=True)
 class Device:
-    """One schematic device: a stack of series units, each unit repeated in parallel."""
+    """One schematic device: a stack of series units, each unit repeated in parallel.
+
+    The bulk is vdd for PMOS and vss for NMOS unless well names a net. A well
+    of "source" puts every unit in its own well, tied to that unit's source.
+    Parallel copies take the letters a to h, or numbers from 1 when numbered.
+    """
 
     name: str
     kind: str
@@ -45,18 +50,17 @@ class Device:
     source: str
     series: int = 1
     parallel: int = 1
-
-    @property
-    def body(self):
-        return "vdd" if self.kind == "pmos" else "vss"
+    well: str = ""
+    numbered: bool = False
 
     def nodes(self):
         """Drain-to-source nets of the stack, inner nets named after the device."""
         return [self.drain] + [f"{self.name}_{index}" for index in range(1, self.series)] + [self.source]
 
     def units(self):
-        """Instance name, drain, gate and source of every unit."""
+        """Instance name, drain, gate, source and bulk of every unit."""
         nodes = self.nodes()
+        bulk = self.well or ("vdd" if self.kind == "pmos" else "vss")
         found = []
         for position in range(self.series):
             for copy in range(self.parallel):
@@ -64,9 +68,15 @@ class Device:
                 if self.series > 1:
                     name += f"_{position + 1}"
                 if self.parallel > 1:
-                    name += "abcdefgh"[copy]
-                found.append((name, nodes[position], self.gate, nodes[position + 1]))
+                    name += f"_{copy + 1}" if self.numbered else "abcdefgh"[copy]
+                unit_bulk = nodes[position + 1] if bulk == "source" else bulk
+                found.append((name, nodes[position], self.gate, nodes[position + 1], unit_bulk))
         return found
+
+    def instances(self):
+        """SPICE lines of every unit on the kit's low-voltage MOS model."""
+        return [f"{name} {drain} {gate} {source} {bulk} sg13_lv_{self.kind} w={self.w:g}u l={self.l:g}u ng=1"
+                for name, drain, gate, source, bulk in self.units()]
 
 
 def ratio(series_out, series_reference):
@@ -144,9 +154,7 @@ def netlist():
         f".subckt bias_ref {' '.join(PORTS)}",
     ]
     for device in devices():
-        for name, drain, gate, source in device.units():
-            lines.append(f"{name} {drain} {gate} {source} {device.body} sg13_lv_{device.kind} "
-                         f"w={device.w:g}u l={device.l:g}u ng=1")
+        lines += device.instances()
     nodes = ["rsource"] + [f"r1_{index}" for index in range(1, R1_SEGMENTS)] + ["vss"]
     for index in range(R1_SEGMENTS):
         lines.append(f"xr1_{index + 1} {nodes[index]} {nodes[index + 1]} vss rppd "

@@ -18,7 +18,9 @@ dasher-quartz is a Python library of klayout.db layout primitives and blocks for
 | Guard ring and shield presence check, against what each block declares | `src/dasher_quartz/checks/guards.py` | built, run by `make guards` on every block, see `doc/guards.md` |
 | Pierce and symmetric-driver analysis, nodal core model, gm/ID tables and sizing | `src/dasher_quartz/analysis/` | built, see `doc/analysis.md` |
 | Crystal models for the benches, with their measurement | `models/xtal.spice`, `src/dasher_quartz/crystal.py` | built, see `doc/crystal.md` |
-| Oscillator core, regulator, clock buffer, top block | | not built yet |
+| xo_core, the oscillator core with its driver pairs, clamps and pin loops, and xo32k, which joins it to bias_ref | device table `src/dasher_quartz/blocks/xo_core_devices.py`, which `scripts/schematics.py` writes into `cells/xo_core.spice` and `cells/xo32k.spice` | schematic only, studied by `scripts/core_study.py` and sized by `scripts/core_sizing.py`, see `doc/core_study.md` |
+| Pin loop figures and the core's benches | `src/dasher_quartz/pinloop.py`, `src/dasher_quartz/core_study.py`, `benches/xo_core_*.sp` | built |
+| xo_core layout, regulator, clock buffer, top block | | not built yet |
 
 Everything that the specification asks for and that is not built yet stands in `signoff/pending`, one row each.
 
@@ -64,7 +66,7 @@ The specification is `signoff/xo32k.limits.toml`. It is a locked copy, and so is
 | `src/dasher_quartz/` | the library: kit, primitives, blocks, and the ngspice helpers |
 | `cells/` | schematics, one SPICE subcircuit a cell |
 | `models/` | crystal subcircuits, the benches' test fixtures, which every `signoff` deck includes |
-| `benches/` | ngspice benches that `signoff` runs on the extracted netlists |
+| `benches/` | ngspice benches that `signoff` runs on the extracted netlists, and the `xo_core_*` benches that the core study runs on the schematic |
 | `scripts/` | the KLayout script that draws a block, the gm/ID table generator, the crystal report, and studies that run outside CI |
 | `signoff/` | the sign-off configuration, the locked specification and the pending list |
 | `doc/` | user guides and the design review |
