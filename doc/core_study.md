@@ -40,7 +40,7 @@ Each pin loop senses its pin through a low-pass follower, compares the filtered 
 
 When the pin sits above VDD/2, the proportional path pulls it down at once, and the integrator rises, steers more current into the NMOS clamp and so strengthens the NMOS driver until the proportional path carries no DC current. The pin then sits at VDD/2 up to the offsets of the follower and the transconductor. The integrating and filter capacitors are split between vdd and vss, so the supply ramp itself presets the integrator at two thirds of VDD, where the trim steers half its tail, and the filter at VDD/2.
 
-The loop needs the proportional path because the pin is a slow node of its own. Below 1 kHz a pin looks like 12.1 pF in common mode and 10.1 pF in differential mode, because each gate follows the opposite pin and its driver turns that into a transcapacitance of the mirror ratio times Cc, and C0 adds 20 pF in differential mode. Those figures come from the open run of the loop bench at tt and the start-up bias, through `core_study.loop_impedances`, on the schematic of commit 621c030, which also gave 3.1 nS of conductance at 1 Hz. The drivers' output conductance is only 1 nS to 5 nS over the corners, so the pin's own pole lies between a few hertz and about 60 Hz, inside the loop's window. An integrator alone would then stack two poles near the crossover. The proportional path sets a conductance of about 15 nS on the pin, which puts the crossover near 200 Hz with a phase margin over 50 degrees, and it costs the oscillation almost nothing, because the follower hides the 32.768 kHz swing from it. The return ratio near 32.768 kHz is under 0.001, 0.0003 at 31.6 kHz in differential mode at tt in a run of `tests/test_xo_core.py` on the code of commit 06362cb.
+The loop needs the proportional path because the pin is a slow node of its own. Below 1 kHz a pin looks like 12.1 pF in common mode and 10.1 pF in differential mode, because each gate follows the opposite pin and its driver turns that into a transcapacitance of the mirror ratio times Cc, and C0 adds 20 pF in differential mode. Those figures come from the open run of the loop bench at tt and the start-up bias, through `core_study.loop_impedances`, on the schematic of commit cc6f686, which also gave 3.1 nS of conductance at 1 Hz. The drivers' output conductance is only 1 nS to 5 nS over the corners, so the pin's own pole lies between a few hertz and about 60 Hz, inside the loop's window. An integrator alone would then stack two poles near the crossover. The proportional path sets a conductance of about 15 nS on the pin, which puts the crossover near 200 Hz with a phase margin over 50 degrees, and it costs the oscillation almost nothing, because the follower hides the 32.768 kHz swing from it. The return ratio near 32.768 kHz is under 0.001, 0.0003 at 31.6 kHz in differential mode at tt in a run of `tests/test_xo_core.py` on commit cc6f686.
 
 The trim's tail copies the regulated line, so its range and gain fall with the regulator in the same proportion as the pair current. The transconductors and the follower run from the unregulated line, so the proportional path and the loop's crossover barely move.
 
@@ -71,7 +71,7 @@ The plan asks for large-area clamps that run at a V_DS matched to their drivers.
 - The PMOS unit is the candidate with the least driver-to-clamp mismatch over 30 samples at tt whose gate capacitance stays within the NMOS unit's and whose clamp keeps 4 U_T at both ends.
 - The loop's crossover, from the table's gm/ID and the hand model of the pins, lies between 10 Hz and 300 Hz with 45 degrees or more at every corner and end.
 
-The run below is `python3 scripts/core_sizing.py` in a clean clone of commit b33bb12, which ended in CORE SIZING HOLDS. bias_ref alone gives G1 = 5.90, 3.94 and 8.29 nA and a loop tail of 3.77, 2.48 and 5.38 nA at tt, ss_cold and ff_hot.
+The run below is `python3 scripts/core_sizing.py` in a clean clone of commit cc6f686, which ended in CORE SIZING HOLDS. bias_ref alone gives G1 = 5.90, 3.94 and 8.29 nA and a loop tail of 3.77, 2.48 and 5.38 nA at tt, ss_cold and ff_hot.
 
 ### NMOS unit
 
@@ -116,13 +116,13 @@ The hand model takes the pins' capacitance below 1 kHz as 13 pF in common mode a
 
 ## Running the study
 
-`python3 scripts/core_study.py --samples 30 --workers 6` runs the operating-point bench `benches/xo_core_op.sp` at the three locked corners and for 30 mismatch samples at each, the loop bench `benches/xo_core_loop.sp` at each corner and end in common and differential mode, the power-up bench `benches/xo_core_power.sp` at each corner and the held-pin bench `benches/xo_core_held.sp`, and prints the tables below. It took 381 s on six workers. Each ngspice run has one thread and the seeds are fixed. The script ends in CORE STUDY HOLDS, or in CORE STUDY MISSES with one line for each figure past its bound. `src/dasher_quartz/core_study.py` builds the decks and holds the bounds, and `src/dasher_quartz/pinloop.py` turns the readings into figures.
+`python3 scripts/core_study.py --samples 30 --workers 4` runs the operating-point bench `benches/xo_core_op.sp` at the three locked corners and for 30 mismatch samples at each, the loop bench `benches/xo_core_loop.sp` at each corner and end in common and differential mode, the power-up bench `benches/xo_core_power.sp` at each corner and the held-pin bench `benches/xo_core_held.sp`, and prints the tables below. It took 444 s on four workers. Each ngspice run has one thread and the seeds are fixed. The script ends in CORE STUDY HOLDS, or in CORE STUDY MISSES with one line for each figure past its bound. `src/dasher_quartz/core_study.py` builds the decks and holds the bounds, and `src/dasher_quartz/pinloop.py` turns the readings into figures.
 
 `make test` runs `tests/test_xo_core.py`, which holds the nominal operating points, 30 mismatch samples of the pin levels at each corner, the loop against its hand model, the power-up at tt and the figures' own cases, in about a quarter of an hour on two cores.
 
 ## Results
 
-The figures below are those that `python3 scripts/core_study.py --samples 30 --workers 6` printed in a clean clone of commit b33bb12, run on the schematic with the kit's models. The mismatch samples use the kit's mismatch models with seeds 1 to 30. Every bench holds xtal_c0, the crystal's C0 alone, across the pins. The lowest setting is the regulated line at a fifth of its start-up current, which the bench draws with a current source swept up in 20 steps.
+The figures below are those that `python3 scripts/core_study.py --samples 30 --workers 4` printed in a clean clone of commit cc6f686, run on the schematic with the kit's models. The mismatch samples use the kit's mismatch models with seeds 1 to 30. Every bench holds xtal_c0, the crystal's C0 alone, across the pins. The lowest setting is the regulated line at a fifth of its start-up current, which the bench draws with a current source swept up in 20 steps.
 
 The study reads each pair's own imbalance from its trim: with the pins held by the loops, the imbalance is half the trim's tail less what the trim steers, over the NMOS clamp current. That is the NMOS-to-PMOS imbalance that the pair would show with its trim centred. A second bench holds the pins at VDD/2 and the integrators at the reference tap, and the table at the end compares the two.
 
@@ -214,7 +214,7 @@ The pin loops' share is the VDD current less that of bias_ref alone with its out
 - The trims use up to 86 % of their half range over the 30 samples at ss_cold's lowest setting and 76 % at ff_hot's. A sample past three sigma can run out of range, and the pin would then leave VDD/2.
 - The two pin loops draw 22.6 nA at tt and 33.0 nA at ff_hot against the 8 nA and 12 nA of the plan's budget. xo32k still stays under the budget's total, at 215.6 nA and 303.0 nA, because the pairs run at 70.3 nA and 97.3 nA rather than 80 nA and 116 nA.
 - The loops' cap_cmim take about 5,300 um2, which the area table does not hold. With bias_ref and xo_ccap over their estimates, the 60,000 um2 row is tight.
-- The integral path runs on about 10 pA at ff_hot. Leakage at the integrator node of a picoampere then sets a pin offset of a few mV. A trial with half the integral currents, on the working tree before commit f8670e5, put the pins 72 mV off at ff_hot, so there is no room to slow the integral path further that way.
+- The integral path runs on about 10 pA at ff_hot. Leakage at the integrator node of a picoampere then sets a pin offset of a few mV. A trial on a copy of commit cc6f686 with half the integral currents, a push stack of 32 and a pull stack of 160 units, put the pins 72 mV off at ff_hot at the start-up bias and 37 mV off at tt, so there is no room to slow the integral path further that way.
 - The hand model of the loop puts the crossover at tt at 259.9 Hz and 55.6 degrees against 203.4 Hz and 58.3 degrees simulated, while the proportional path alone, with the integrators held, measures 14.77 nS against the 14.47 nS of its transconductance over four. Both figures come from the run of `tests/test_xo_core.py` named above. The integral path gives about a third less than its mirror ratios promise and takes a few nS off the real part of what the loop adds below 300 Hz, and the study has not traced that part to a device. `test_loop_crossover_matches_the_hand_calculation` holds the two within 35 %.
 - The imbalance read from the trim and the imbalance with the pins held differ by up to 1.5 percentage points, because with its input at the reference tap the trim pair does not steer exactly half its tail.
 - The power-up bench does not simulate the supply ramp. Runs that ramp the supply from 0 V stopped at ss_cold with a time step too small on bias_ref's node nbias while the reference started, so the bench starts from the reference running. bias_ref's own start-up is in `doc/bias_ref.md`.
