@@ -197,9 +197,10 @@ def main():
           "V_GS lowest at ff_hot over 4 U_T, mV | Leakage at ff_hot, % of the lowest pair |")
     print("|---|---|---|---|---|---|---|---|")
     passing = []
+    nmos_runs = {}
     for unit in NMOS_CANDIDATES:
         w, l, series = unit
-        runs = {corner: nmos_unit(corner, unit, currents[corner][0]) for corner in CORNERS}
+        runs = nmos_runs[unit] = {corner: nmos_unit(corner, unit, currents[corner][0]) for corner in CORNERS}
         start = min(runs[corner]["start_vgs"] - pinloop.clamp_floor(spice.CORNERS[corner][1]) for corner in CORNERS)
         low = runs["ff_hot"]["low_vgs"] - pinloop.clamp_floor(spice.CORNERS["ff_hot"][1])
         share = pinloop.leakage_share(core.NMOS_RATIO * runs["ff_hot"]["leak"], lowest_pair)
@@ -216,7 +217,12 @@ def main():
         failures += 1
 
     # PMOS driver and clamp unit
-    nmos_gate = nmos_unit("tt", (*core.NMOS_UNIT, core.NMOS_SERIES), currents["tt"][0])["gate"] * core.NMOS_SERIES
+    table_unit = (*core.NMOS_UNIT, core.NMOS_SERIES)
+    if table_unit in nmos_runs:
+        table_run = nmos_runs[table_unit]["tt"]
+    else:
+        table_run = nmos_unit("tt", table_unit, currents["tt"][0])
+    nmos_gate = table_run["gate"] * core.NMOS_SERIES
     print(f"\nPMOS unit, gate capacitance at most the NMOS unit's {nmos_gate * 1e15:.1f} fF, "
           f"{SAMPLES} mismatch samples at tt")
     print("| W, um | L, um | Gate, um2 | Cgg, fF | V_SG lowest over 4 U_T, least, mV | gm/ID at start, tt, /V | "
@@ -228,8 +234,8 @@ def main():
         runs = {corner: pmos_unit(corner, unit, currents[corner][0]) for corner in CORNERS}
         low = min(runs[corner]["low_vsg"] - pinloop.clamp_floor(spice.CORNERS[corner][1]) for corner in CORNERS)
         curve = gmid.table().curve("sg13_lv_pmos", l, "tt")
-        vsg = runs["tt"]["start_vsg"]
-        ratio = min(curve.ratio, key=lambda value: abs(curve.vgs[curve.ratio.index(value)] - vsg))
+        nearest = min(range(len(curve.vgs)), key=lambda index: abs(curve.vgs[index] - runs["tt"]["start_vsg"]))
+        ratio = curve.ratio[nearest]
         mean, sigma = pmos_mismatch(unit, currents["tt"][0])
         print(f"| {w:g} | {l:g} | {w * l:g} | {runs['tt']['gate'] * 1e15:.1f} | {low * 1e3:+.1f} | {ratio:.1f} | "
               f"{mean:+.2f} | {sigma:.2f} |")

@@ -76,26 +76,25 @@ def worst(values):
     return chosen
 
 
+def current_ratio(name, current, reference_name, reference):
+    """current over reference, both currents, refused unless current is 0 or more and reference above 0."""
+    current = real(name, current)
+    reference = real(reference_name, reference)
+    if reference <= 0:
+        raise PinLoopError(f"{reference_name} is {reference!r}, not above 0")
+    if current < 0:
+        raise PinLoopError(f"{name} is {current!r}, below 0")
+    return current / reference
+
+
 def imbalance(nmos, pmos):
     """NMOS-to-PMOS imbalance of a driver pair, (nmos - pmos) / pmos, as a fraction."""
-    nmos = real("nmos", nmos)
-    pmos = real("pmos", pmos)
-    if pmos <= 0:
-        raise PinLoopError(f"pmos is {pmos!r}, not above 0")
-    if nmos < 0:
-        raise PinLoopError(f"nmos is {nmos!r}, below 0")
-    return (nmos - pmos) / pmos
+    return current_ratio("nmos", nmos, "pmos", pmos) - 1
 
 
 def leakage_share(leakage, pair):
     """Leakage as a fraction of the pair's current."""
-    leakage = real("leakage", leakage)
-    pair = real("pair", pair)
-    if pair <= 0:
-        raise PinLoopError(f"pair is {pair!r}, not above 0")
-    if leakage < 0:
-        raise PinLoopError(f"leakage is {leakage!r}, below 0")
-    return leakage / pair
+    return current_ratio("leakage", leakage, "pair", pair)
 
 
 def saturation_margins(pin, peak, supply, nmos_floor, pmos_floor):
@@ -155,7 +154,7 @@ def loop_gain(open_impedances, closed_impedances):
 
 
 def sweep(frequencies, gains):
-    """Frequencies and return ratios of a sweep, checked, as floats and complex."""
+    """Frequencies and return ratios of a sweep as floats and complex, 3 or more finite pairs."""
     frequencies = listed("frequencies", frequencies)
     gains = listed("gains", gains)
     if len(frequencies) != len(gains):
@@ -163,17 +162,7 @@ def sweep(frequencies, gains):
     if len(frequencies) < 3:
         raise PinLoopError(f"sweep of {len(frequencies)} points, 3 or more needed")
     frequencies = [real(f"frequency {index}", value) for index, value in enumerate(frequencies)]
-    for index, frequency in enumerate(frequencies):
-        if frequency <= 0:
-            raise PinLoopError(f"frequency {index} is {frequency!r} Hz, not above 0")
-    for index in range(1, len(frequencies)):
-        if frequencies[index] <= frequencies[index - 1]:
-            raise PinLoopError(f"frequency {index} is {frequencies[index]!r} Hz, "
-                               f"not above frequency {index - 1} at {frequencies[index - 1]!r} Hz")
     gains = [phasor(f"gain {index}", value) for index, value in enumerate(gains)]
-    for index, gain in enumerate(gains):
-        if gain == 0:
-            raise PinLoopError(f"gain {index} is zero, so its magnitude has no logarithm")
     return frequencies, gains
 
 
@@ -187,6 +176,13 @@ def crossover(frequencies, gains):
     interpolated in log frequency.
     """
     frequencies, gains = sweep(frequencies, gains)
+
+    # Read the crossings, which refuses frequencies that do not rise from above 0 and a zero gain
+    try:
+        _, _, crossings = loopgain.unity_crossings(frequencies, gains)
+    except loopgain.LoopError as error:
+        raise PinLoopError(str(error)) from None
+
     start = abs(gains[0])
     if start < 1:
         raise PinLoopError(f"|T| is {start!r} at the lowest frequency {frequencies[0]!r} Hz, "
@@ -197,7 +193,6 @@ def crossover(frequencies, gains):
                            f"so the loop latches or integrates twice and has no margin")
 
     # Take the one crossing, which falls since |T| starts at 1 or more
-    _, _, crossings = loopgain.unity_crossings(frequencies, gains)
     if not crossings:
         raise PinLoopError(f"|T| stays at 1 or more from {frequencies[0]!r} to {frequencies[-1]!r} Hz, "
                            f"lowest {min(abs(gain) for gain in gains)!r}")

@@ -68,13 +68,13 @@ def pair_devices(side):
         # Low-pass follower of the pin, which keeps the 32 kHz swing out of the transconductor
         unit(f"filter_t{side}", "pmos", *LOOP_PMOS, f"filter_tail_{side}", f"load_r{side}", "vdd"),
         unit(f"filter_p{side}", "pmos", *PAIR, f"filter_diode_{side}", pin, f"filter_tail_{side}",
-               well=f"filter_tail_{side}"),
+             well=f"filter_tail_{side}"),
         unit(f"filter_o{side}", "pmos", *PAIR, f"filter_{side}", f"filter_{side}", f"filter_tail_{side}",
-               well=f"filter_tail_{side}"),
+             well=f"filter_tail_{side}"),
         unit(f"filter_d{side}", "nmos", *NMOS_UNIT, f"filter_diode_{side}", f"filter_diode_{side}", "vss",
-               series=MIRROR_SERIES),
+             series=MIRROR_SERIES),
         unit(f"filter_m{side}", "nmos", *NMOS_UNIT, f"filter_{side}", f"filter_diode_{side}", "vss",
-               series=MIRROR_SERIES),
+             series=MIRROR_SERIES),
 
         # Integral path, about a hundredth of each side's current into the integrator
         unit(f"push_i{side}", "pmos", *PUSH_UNIT, f"integrator_{side}", f"load_f{side}", "vdd", series=PUSH_SERIES),
@@ -87,9 +87,9 @@ def pair_devices(side):
         unit(f"trim_a{side}", "nmos", *PAIR, f"trim_drain_{side}", f"integrator_{side}", f"trim_a{side}_source"),
         unit(f"trim_b{side}", "nmos", *PAIR, "vdd", "reference_high", f"trim_b{side}_source"),
         unit(f"degenerate_a{side}", "nmos", *DEGENERATION, f"trim_a{side}_source", f"trim_a{side}_source",
-               f"trim_tail_{side}"),
+             f"trim_tail_{side}"),
         unit(f"degenerate_b{side}", "nmos", *DEGENERATION, f"trim_b{side}_source", f"trim_b{side}_source",
-               f"trim_tail_{side}"),
+             f"trim_tail_{side}"),
         unit(f"trim_d{side}", "pmos", *LOOP_PMOS, f"trim_drain_{side}", f"trim_drain_{side}", "vdd"),
         unit(f"trim_c{side}", "pmos", *LOOP_PMOS, nmos_gate, f"trim_drain_{side}", "vdd"),
     ]
@@ -100,7 +100,7 @@ def reference_devices():
     """Stack of matched diode-connected PMOS from vdd to vss, each in its own well."""
     nets = ["vdd", "stack_5", "reference_high", "reference", "stack_2", "stack_1", "vss"]
     return [unit(f"stack_{index + 1}", "pmos", *REFERENCE_UNIT, nets[index + 1], nets[index + 1], nets[index],
-                   well="source")
+                 well="source")
             for index in range(REFERENCE_STACK)]
 
 
