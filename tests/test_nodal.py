@@ -120,3 +120,50 @@ def test_garbled_core_is_refused(name, value):
 def test_gate_without_capacitance_is_refused():
     with pytest.raises(inputs.AnalysisError):
         nodal.Core(**dict(START, coupling=0.0, gate_p=0.0))
+
+
+def test_own_nmos_ratio_and_coupling_match_an_ngspice_run(tmp_path):
+    core = nodal.Core(**dict(START, ratio_n=10, coupling_n=0.7e-12, gate_n=0.8e-12))
+    values = spice.run(nodal.netlist(core, OMEGA_32K), tmp_path)
+    impedance = nodal.impedance(core, OMEGA_32K)
+    print(f"N_n 10, Cc_n 0.7 pF: R_i {impedance.real:.5g} against ngspice {values['resistance']:.5g}")
+    assert values["resistance"] == pytest.approx(impedance.real, rel=0.01)
+    assert values["reactance"] == pytest.approx(impedance.imag, rel=0.01)
+    assert nodal.impedance(core, OMEGA_32K) != pytest.approx(nodal.impedance(nodal.Core(**START), OMEGA_32K))
+
+
+def test_own_nmos_values_default_to_the_shared_ones():
+    shared = nodal.Core(**START)
+    explicit = nodal.Core(**dict(START, ratio_n=START["ratio"], coupling_n=START["coupling"]))
+    assert nodal.impedance(explicit, OMEGA_32K) == nodal.impedance(shared, OMEGA_32K)
+    assert (shared.nmos_ratio, shared.nmos_coupling) == (START["ratio"], START["coupling"])
+
+
+@pytest.mark.parametrize("name, value", [("ratio_n", 0.5), ("coupling_n", -1e-13), ("coupling_n", 5.0)])
+def test_garbled_nmos_values_are_refused(name, value):
+    with pytest.raises(inputs.AnalysisError):
+        nodal.Core(**dict(START, **{name: value}))
+
+
+# Stacks of devices with one gate
+
+def test_stack_of_one_level_is_the_device():
+    assert nodal.stack([(1e-6, 0.2e-6, 1e-8)]) == (1e-6, 1e-8)
+
+
+def test_stack_of_two_levels_matches_the_hand_solution():
+    # Equal currents in both levels give the inner node v; then i = gm2 + gds2 v for a unit gate and
+    # i = gds2 v for a unit drain
+    (gm1, gmb1, gds1), (gm2, gmb2, gds2) = (1e-6, 0.2e-6, 1e-8), (0.8e-6, 0.1e-6, 2e-7)
+    total = gm1 + gmb1 + gds1 + gds2
+    gm, gds = nodal.stack([(gm1, gmb1, gds1), (gm2, gmb2, gds2)])
+    print(f"two levels: gm {gm:.6g} S, gds {gds:.6g} S")
+    assert gm == pytest.approx(gm2 + gds2 * (gm1 - gm2) / total, rel=1e-9)
+    assert gds == pytest.approx(gds2 * gds1 / total, rel=1e-9)
+
+
+@pytest.mark.parametrize("levels", [[], [(1e-6, 0.1e-6, 0.0)], [(float("nan"), 0.1e-6, 1e-8)],
+                                    [(1e-6, 0.1e-6, 1e-8), (-1e-6, 0.1e-6, 1e-8)]])
+def test_garbled_stack_is_refused(levels):
+    with pytest.raises(inputs.AnalysisError):
+        nodal.stack(levels)

@@ -10,6 +10,24 @@ def test_header_names_the_corner_models():
     assert "mos_ss" in text and "res_wcs" in text and "cap_wcs" in text and ".temp -40.0" in text
 
 
+@pytest.mark.parametrize("crossing, lines", [
+    ("ff_cold", ("mos_ff", "res_wcs", "cap_wcs", ".temp -40.0")),
+    ("ss_hot", ("mos_ss", "res_bcs", "cap_bcs", ".temp 85.0")),
+    ("ff_hot_low", ("mos_ff", "res_bcs", "cap_bcs", ".temp 85.0")),
+])
+def test_header_names_the_crossing_models(crossing, lines):
+    text = spice.header(crossing)
+    assert all(line in text for line in lines)
+    assert crossing not in spice.CORNERS
+
+
+def test_crossings_move_one_thing_at_a_time_or_swap_the_mos_corner():
+    assert spice.CONDITIONS["ff_hot_low"][2] == 1.08 and spice.CONDITIONS["ss_cold_high"][2] == 1.32
+    for crossing, locked in (("ss_hot", "ff_hot"), ("ff_cold", "ss_cold")):
+        assert spice.CROSSINGS[crossing][1:] == spice.CORNERS[locked][1:]
+        assert spice.CROSSINGS[crossing][0] != spice.CORNERS[locked][0]
+
+
 def test_unknown_corner_is_refused():
     with pytest.raises(spice.SpiceError):
         spice.header("nokit")

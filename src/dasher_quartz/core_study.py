@@ -4,7 +4,8 @@ import tempfile
 from functools import lru_cache
 from pathlib import Path
 
-from . import loopgain, pinloop, spice
+from . import loopgain, pinloop, spice, startup
+from .analysis import nodal
 from .blocks import bias_ref_devices, xo_core_devices
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -56,7 +57,7 @@ def bias_nets():
 
 def alone(corner, control):
     """Deck of bias_ref alone at a corner, each output held by a source at its load's level, with control lines."""
-    supply = spice.CORNERS[corner][2]
+    supply = spice.CONDITIONS[corner][2]
     return "\n".join([
         f"* bias_ref alone at {corner}", spice.header(corner), (ROOT / "cells" / "bias_ref.spice").read_text(),
         f"vdd vdd 0 {supply}", f"vg1a g1a 0 {supply - 0.35}", f"vg1b g1b 0 {supply - 0.35}",
@@ -95,7 +96,7 @@ def reference_current(corner):
 
 def top(corner, seed=None, crystal="xtal_c0"):
     """Deck head: corner, cells, supplies, xo32k as xtop with a crystal, and the operating-point hints."""
-    supply = spice.CORNERS[corner][2]
+    supply = spice.CONDITIONS[corner][2]
     hints = [f"v(xtop.xreference.{net})={volts:.4f}" for net, volts in guide(corner).items() if net != "regulated"]
     hints.append(f"v(xtop.regulated)={guide(corner)['regulated']:.4f}")
     hints += [f"v({pin})={supply / 2:.4f}" for pin in ("xa", "xb")]
@@ -149,7 +150,7 @@ def operating_point(corner, seed=None, folder=None, leakage=False):
     With leakage True the bench also shorts the NMOS gate lines to ground at
     the lowest setting and prints the LEAKAGE_FIGURES.
     """
-    supply = spice.CORNERS[corner][2]
+    supply = spice.CONDITIONS[corner][2]
     text = (top(corner, seed) + f".csparam half={supply / 2}\n" + ratios()
             + f".csparam leakage={1 if leakage else 0}\n" + bench("xo_core_op"))
     return spice.run(text, folder, figures=OPERATING_FIGURES + (LEAKAGE_FIGURES if leakage else ()))
@@ -157,7 +158,7 @@ def operating_point(corner, seed=None, folder=None, leakage=False):
 
 def held_imbalance(corner, folder=None):
     """NMOS over PMOS driver current less one of each pair at the start-up bias, from the xo_core_held bench."""
-    supply = spice.CORNERS[corner][2]
+    supply = spice.CONDITIONS[corner][2]
     text = top(corner) + f".param half={supply / 2}\n" + ratios() + bench("xo_core_held")
     values = spice.run(text, folder, figures=("nmos_a_na", "nmos_b_na", "pmos_a_na", "pmos_b_na"))
     return {side: pinloop.imbalance(values[f"nmos_{side}_na"], values[f"pmos_{side}_na"]) for side in SIDES}
@@ -203,7 +204,7 @@ def power_up(corner, folder=None):
     the loops settling from their preset with the reference already running.
     """
     folder = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="xo_core_power_"))
-    supply = spice.CORNERS[corner][2]
+    supply = spice.CONDITIONS[corner][2]
     presets = []
     for side in SIDES:
         presets += [(f"integrator_{side}", supply * 2 / 3), (f"filter_{side}", supply / 2)]
@@ -252,7 +253,7 @@ def figures(values, corner):
     if leakage and abs(values["line_leakage_na"] / values["line_low_na"] - 1) > 0.05:
         raise StudyError(f"the reference moved from {values['line_low_na']:.4g} nA to "
                          f"{values['line_leakage_na']:.4g} nA in the leakage step")
-    supply = spice.CORNERS[corner][2]
+    supply = spice.CONDITIONS[corner][2]
     floor = pinloop.clamp_floor(spice.CORNERS[corner][1])
     found = {}
     for end in ENDS:
@@ -294,7 +295,7 @@ def misses(corner, end, row):
     """
     if end not in ENDS:
         raise StudyError(f"bias end {end!r} is neither start nor low")
-    supply = spice.CORNERS[corner][2]
+    supply = spice.CONDITIONS[corner][2]
     found = []
     for side in SIDES:
         offset = row[f"offset_{side}"]
@@ -344,3 +345,87 @@ def loop_figures(frequencies, closed, opened):
 def settling(times, values, band=0.010):
     """Time in s after which a pin stays within band of its level at the end of the run."""
     return pinloop.settling_time(times, values, band)
+
+
+# Kick of the ac bench: current pulse in A, its width, its delay and the run's stop and step in s
+KICK_CURRENT = 10e-9
+KICK_WIDTH = 1e-6
+KICK_DELAY = 100e-6
+KICK_STOP = 5e-3
+KICK_STEP = 1e-6
+
+START_FIGURES = ("current_na", "supply_vdd_na", "supply_vddx_na", "pin_a", "pin_b", "pair_a_na",
+                 "rneg_kohm", "reactance_kohm", "gm_p", "gds_p", "gate_p", "drain_p", "clamp_gm_p",
+                 "clamp_gds_p", "gate_n", "drain_n", "drain_loop", "coupling_n", "coupling_p") + tuple(
+    f"{prefix}{quantity}_n_{level}" for prefix in ("", "clamp_") for quantity in ("gm", "gmb", "gds")
+    for level in (1, 2, 3))
+
+
+def nodal_core(values):
+    """Nodal core model of the pin xa from the small-signal elements that the ac bench printed.
+
+    Each NMOS driver and clamp is a stack of three levels, which the model
+    takes as one device through nodal.stack. A clamp's conductance is that
+    of a diode, its gm and gds together, and each ratio is the driver's gm
+    over it. The pin's capacitance is the drain capacitance of the drivers
+    and of the pin loop's devices on it, with the follower's gate.
+    """
+    missing = [name for name in START_FIGURES if name not in values]
+    if missing:
+        raise StudyError(f"the ac bench printed no {', '.join(missing)}")
+    gm_n, gds_n = nodal.stack([(values[f"gm_n_{level}"], values[f"gmb_n_{level}"], values[f"gds_n_{level}"])
+                               for level in (1, 2, 3)])
+    clamp_n = sum(nodal.stack([(values[f"clamp_gm_n_{level}"], values[f"clamp_gmb_n_{level}"],
+                                values[f"clamp_gds_n_{level}"]) for level in (1, 2, 3)]))
+    clamp_p = values["clamp_gm_p"] + values["clamp_gds_p"]
+    return nodal.Core(gm_p=values["gm_p"], gm_n=gm_n, ratio=values["gm_p"] / clamp_p, ratio_n=gm_n / clamp_n,
+                      coupling=values["coupling_p"], coupling_n=values["coupling_n"], gate_p=values["gate_p"],
+                      gate_n=values["gate_n"], pin=values["drain_p"] + values["drain_n"] + values["drain_loop"],
+                      output=values["gds_p"] + gds_n)
+
+
+def start_up(corner, folder=None):
+    """Figures of the ac bench at a corner or crossing, at the start-up bias with xtal_c0.
+
+    | Figure | Meaning |
+    | --- | --- |
+    | rneg | -Re(Z_i) at 32.768 kHz across the pins, C0 included, Ohm |
+    | reactance | Im(Z_i) there, Ohm |
+    | current, vdd, vddx | whole supply current of xo32k and its VDD and VDDX parts, nA |
+    | pair | pair current of xa, nA |
+    | growth, kick | kick_growth over the last millisecond of the run, and the kick in V |
+    | core | the nodal core model at the same operating point |
+    """
+    work = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="xo_core_ac_"))
+    text = (top(corner) + ratios()
+            + f".param kick_current={KICK_CURRENT} kick_width={KICK_WIDTH} kick_delay={KICK_DELAY}\n"
+            + f".csparam stop={KICK_STOP}\n.csparam step={KICK_STEP}\n" + bench("xo_core_ac"))
+    values = spice.run(text, work, timeout=900, figures=START_FIGURES)
+    growth, kick = startup.read_kick(work / "kick.txt", KICK_DELAY, KICK_DELAY + KICK_WIDTH + 10e-9)
+    return {
+        "rneg": values["rneg_kohm"] * 1e3, "reactance": values["reactance_kohm"] * 1e3,
+        "current": values["current_na"], "vdd": values["supply_vdd_na"], "vddx": values["supply_vddx_na"],
+        "pair": values["pair_a_na"], "growth": growth, "kick": kick, "core": nodal_core(values),
+    }
+
+
+# Describing-function drive: cycles in each of the two windows that must agree, the run's length
+# in cycles and the step as a fraction of a period
+DRIVE_CYCLES = 8
+DRIVE_PERIODS = 40
+DRIVE_STEP = 1 / 200
+
+
+def describing(corner, amplitude, folder=None):
+    """Pin amplitude peak-to-peak in V and large-signal -Re(Z_i) in Ohm for a sine across the pins.
+
+    amplitude is the pin's peak-to-peak voltage that the drive aims at,
+    which is the sine's peak across the pins. The figures come from the last
+    DRIVE_CYCLES of a run of DRIVE_PERIODS, at the start-up bias.
+    """
+    work = Path(folder) if folder else Path(tempfile.mkdtemp(prefix="xo_core_df_"))
+    period = 1 / startup.FREQUENCY
+    text = (top(corner) + f".param peak={amplitude}\n.csparam stop={DRIVE_PERIODS * period}\n"
+            f".csparam step={DRIVE_STEP * period}\n" + bench("xo_core_df"))
+    spice.run(text, work, timeout=1800, figures=("current_na", "drive_points"))
+    return startup.read_drive(work / "drive.txt", DRIVE_CYCLES)

@@ -16,6 +16,16 @@ CORNERS = {
     "ff_hot": ("ff", 85.0, 1.32, "bcs"),
 }
 
+# Crossings of the locked corners, in the same form: each at the other supply, and each MOS corner
+# with the opposite resistor and capacitor corner at that corner's temperature and supply
+CROSSINGS = {
+    "ss_cold_high": ("ss", -40.0, 1.32, "wcs"),
+    "ff_hot_low": ("ff", 85.0, 1.08, "bcs"),
+    "ss_hot": ("ss", 85.0, 1.32, "bcs"),
+    "ff_cold": ("ff", -40.0, 1.08, "wcs"),
+}
+CONDITIONS = {**CORNERS, **CROSSINGS}
+
 # A printed figure, a plain number, and the words that ngspice adds after a measurement
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=(.*)$")
 NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
@@ -37,14 +47,14 @@ def models():
 
 
 def header(corner, seed=None):
-    """Model and temperature lines for a locked corner.
+    """Model and temperature lines for a locked corner or a crossing.
 
     With a seed, the MOS devices take the kit's mismatch models of the corner
     and ngspice draws them from that seed.
     """
-    if corner not in CORNERS:
+    if corner not in CONDITIONS:
         raise SpiceError(f"unknown corner {corner!r}")
-    process, temp, _, passive = CORNERS[corner]
+    process, temp, _, passive = CONDITIONS[corner]
     if seed is None:
         lines = ""
         library = f"mos_{process}"

@@ -18,14 +18,15 @@ class Core:
     whose transconductances add. Both gates of the pair at XA are coupled from
     XB through a capacitor Cc, and the pair at XB from XA. Each gate's DC level
     comes from a diode-connected clamp that the driver mirrors at the ratio N,
-    so the gate sees the conductance gm / N of its clamp to AC ground.
+    so the gate sees the conductance gm / N of its clamp to AC ground. The
+    NMOS gates may take a ratio and a coupling capacitor of their own.
 
     | Element | Between | Value |
     | --- | --- | --- |
     | PMOS driver | gate pa or pb into its pin | gm_p |
     | NMOS driver | gate na or nb into its pin | gm_n |
-    | clamp | each gate and ground | gm / N of that gate's driver |
-    | coupling capacitor | each gate and the opposite pin | Cc |
+    | clamp | each PMOS or NMOS gate and ground | gm_p / N or gm_n / N_n |
+    | coupling capacitor | each PMOS or NMOS gate and the opposite pin | Cc or Cc_n |
     | gate capacitance | each PMOS or NMOS gate and ground | C_gate_p or C_gate_n |
     | pin capacitance | each pin and ground | C_pin, the coupling capacitors excluded |
     | output conductance | each pin and ground | g_out, both drivers together |
@@ -41,6 +42,8 @@ class Core:
     pin: float
     output: float
     c0: float = 10e-12
+    ratio_n: float = None
+    coupling_n: float = None
 
     def __post_init__(self):
         check("gm_p", self.gm_p, "conductance", positive=True)
@@ -52,8 +55,22 @@ class Core:
         check("C_pin", self.pin, "capacitance", positive=True)
         check("g_out", self.output, "conductance")
         check("C0", self.c0, "capacitance")
-        if self.coupling + min(self.gate_p, self.gate_n) <= 0:
+        if self.ratio_n is not None:
+            check("ratio N_n", self.ratio_n, "ratio")
+        if self.coupling_n is not None:
+            check("Cc_n", self.coupling_n, "capacitance")
+        if self.coupling + self.gate_p <= 0 or self.nmos_coupling + self.gate_n <= 0:
             raise AnalysisError("each gate needs a coupling or gate capacitance")
+
+    @property
+    def nmos_ratio(self):
+        """Mirror ratio of the NMOS drivers."""
+        return self.ratio if self.ratio_n is None else self.ratio_n
+
+    @property
+    def nmos_coupling(self):
+        """Coupling capacitor of each NMOS gate."""
+        return self.coupling if self.coupling_n is None else self.coupling_n
 
 
 def matrices(core):
@@ -81,10 +98,10 @@ def matrices(core):
         branch(conductance, pin, None, core.output)
         branch(capacitance, pin, None, core.pin)
         branch(conductance, pmos, None, core.gm_p / core.ratio)
-        branch(conductance, nmos, None, core.gm_n / core.ratio)
-        for gate, load in ((pmos, core.gate_p), (nmos, core.gate_n)):
+        branch(conductance, nmos, None, core.gm_n / core.nmos_ratio)
+        for gate, load, coupling in ((pmos, core.gate_p, core.coupling), (nmos, core.gate_n, core.nmos_coupling)):
             branch(capacitance, gate, None, load)
-            branch(capacitance, gate, other, core.coupling)
+            branch(capacitance, gate, other, coupling)
 
     # Stamp the crystal's static capacitance
     branch(capacitance, "xa", "xb", core.c0)
@@ -150,11 +167,11 @@ def netlist(core, omega):
             f"rout{pin} {pin} 0 {1 / core.output!r}",
             f"cpin{pin} {pin} 0 {core.pin!r}",
             f"rclamp{pmos} {pmos} 0 {core.ratio / core.gm_p!r}",
-            f"rclamp{nmos} {nmos} 0 {core.ratio / core.gm_n!r}",
+            f"rclamp{nmos} {nmos} 0 {core.nmos_ratio / core.gm_n!r}",
         ]
-        for gate, load in ((pmos, core.gate_p), (nmos, core.gate_n)):
+        for gate, load, coupling in ((pmos, core.gate_p, core.coupling), (nmos, core.gate_n, core.nmos_coupling)):
             lines += [f"cgate{gate} {gate} 0 {load!r}",
-                      f"cc{gate} {gate} {other} {core.coupling!r}"]
+                      f"cc{gate} {gate} {other} {coupling!r}"]
     lines += [
         f"c0 xa xb {core.c0!r}",
         "idrive xb xa dc 0 ac 1",
@@ -168,3 +185,51 @@ def netlist(core, omega):
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def stack(levels):
+    """Transconductance and output conductance in S of a stack of devices with one gate.
+
+    levels lists each level's gm, gmb and gds in S from the drain end to the
+    source end, each level being the devices in parallel at that height. The
+    bulk and the bottom source are at AC ground. The result is the drain
+    current for a unit gate voltage with the drain held, and for a unit
+    drain voltage with the gate held.
+    """
+    if not levels:
+        raise AnalysisError("a stack needs at least one level")
+    for height, (gm, gmb, gds) in enumerate(levels, start=1):
+        check(f"gm of level {height}", gm, "conductance", positive=True)
+        check(f"gmb of level {height}", gmb, "conductance")
+        check(f"gds of level {height}", gds, "conductance", positive=True)
+    count = len(levels)
+
+    def drain_current(gate, drain):
+        # Solve the inner nodes, each the source of the level above it, for equal level currents
+        inner = count - 1
+        matrix = numpy.zeros((inner, inner))
+        known = numpy.zeros(inner)
+
+        def current(height):
+            gm, gmb, gds = levels[height]
+            row = numpy.zeros(inner)
+            constant = gm * gate
+            if height == 0:
+                constant += gds * drain
+            else:
+                row[height - 1] += gds
+            if height < inner:
+                row[height] -= gm + gmb + gds
+            return row, constant
+
+        for height in range(inner):
+            upper, upper_constant = current(height)
+            lower, lower_constant = current(height + 1)
+            matrix[height] = upper - lower
+            known[height] = lower_constant - upper_constant
+        row, constant = current(0)
+        if inner == 0:
+            return constant
+        return float(row @ numpy.linalg.solve(matrix, known) + constant)
+
+    return drain_current(1.0, 0.0), drain_current(0.0, 1.0)
