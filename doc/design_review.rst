@@ -17,10 +17,10 @@ afterwards. R23 comes from the nodal model of the analysis module. R15 to R17
 come from a second reading of the plan, and their figures are hand estimates
 that nothing has simulated yet. R24 to R36 are the findings B1 to B13 of the
 second round of the design review, on the drawn reference and the core's bias,
-in the same order. R37 comes from the drawn coupling capacitors, and R39 from
-the core study. Each failing case is told as it stood before the fix. R22
+in the same order. R37 comes from the drawn coupling capacitors, and R39 and
+R40 from the core study. Each failing case is told as it stood before the fix. R22
 went with the flat branch. R21 is fixed on the schematic, but the extracted
-netlist still misses at ss_cold (R26), and R23 has no fix yet.
+netlist still misses at ss_cold (R26), R23 has no fix yet, and neither has R40.
 
 Removing the flat branch (R24 and R25) supersedes R13, R14 and R18. Those rows
 describe the flat branch's resistor in rhigh, the spread of its current at the
@@ -59,9 +59,11 @@ Findings
      - high
      - Size N Cc at or below 0.75 (C0 + C_pin/2), make every sizing pass the
        kick test, and drop the self-biased PMOS scheme, which latches at any N.
-     - Locked rows ``no_latch`` (the ac bench's kick run) and
-       ``startup_frequency`` (the start-up bench), and the modes of the nodal
-       core model in the analysis module, not built yet.
+     - The kick run and the nodal model's modes at every locked corner and
+       crossing in ``scripts/core_startup.py``, and ``test_kick_decays`` and
+       ``test_nodal_model_matches_the_ac_bench`` in
+       ``tests/test_core_startup.py``. The locked rows ``no_latch`` and
+       ``startup_frequency``, not built yet.
    * - R2 The start-up current at ff_hot breaks 400 nA
      - The first budget scaled the tt currents by temperature alone. In
        simulation the reference grew by 1.38 from tt to ff_hot with rppd at bcs,
@@ -88,8 +90,12 @@ Findings
      - Set a driver ceiling of about 100 nA a pair that stays flat over
        temperature. Before the core is drawn, run the describing-function sweep
        at ss_cold and R1 = 80 kOhm and keep 30 % margin.
-     - Locked row ``amplitude_r1x2`` at ss_cold (the steady bench) and the core
-       study's describing-function sweep, not built yet.
+     - The describing-function sweep at ss_cold in ``scripts/core_startup.py``
+       and ``test_drive_at_ss_cold_carries_the_doubled_r1`` in
+       ``tests/test_core_startup.py``, which fails today: the start-up bias
+       carries 80 kOhm at 331.5 mV, under the 340 mV floor (pending row
+       ``miss:amplitude_r1x2_drive``). The locked row ``amplitude_r1x2``
+       (the steady bench), not built yet.
    * - R4 CI takes about 80 minutes against 60
      - Ten transient runs of two minutes each at every corner make 60
        CPU-minutes. The ``clamp_d_short`` fault repeats the steady deck at three
@@ -227,8 +233,11 @@ Findings
      - Take ``kick_growth`` as the largest magnitude of the differential pin
        voltage over the last 1 ms, divided by the kick. Test the post script
        with a waveform that ends in a negative half cycle.
-     - The ac bench's kick run and that post-script test, not built yet
-       (pending row ``miss:kick_growth_signed``).
+     - ``startup.kick_growth``, with
+       ``test_multivibration_ending_in_a_negative_half_cycle_reads_about_300``
+       and ``test_latched_low_reads_large`` in ``tests/test_startup.py``, and
+       the core study's kick run at every locked corner and crossing. The
+       locked row ``no_latch`` waits for the sign-off ac bench.
    * - R17 The regulator pulls both pins toward VSS
      - The regulator cuts only G1, which leaves the common-mode loop to remove
        most of G2, about 24 nA against a loop budget of 10 nA. Once the
@@ -335,8 +344,9 @@ Findings
        ``bias_ref_core`` and the output ratio rows ``bias_ref_g1a_ratio`` to
        ``bias_ref_buf_ratio`` in ``signoff/xo32k.toml``), and
        ``scripts/bias_ref_crossings.py`` at the crossings, whose table is in
-       doc/bias_ref.md. The core study's table of current and negative
-       resistance at every corner and crossing, not built yet.
+       doc/bias_ref.md. The start-up table of ``doc/core_study.md``, with the
+       current and the negative resistance of the xo32k schematic at every
+       locked corner and crossing, from ``scripts/core_startup.py``.
    * - R25 The flat branch's loop rings with little phase margin
      - A loop analysis by Tian's method of the drawn flat loop gives 52 dB of
        DC gain, unity gain at 1.1 MHz and 15 degrees of phase margin. A
@@ -412,9 +422,7 @@ Findings
      - high
      - Take ``kick_growth`` as the largest magnitude of the differential pin
        voltage over the last 1 ms, divided by the kick.
-     - The ac bench's kick run and a test of its post script with a waveform
-       that ends in a negative half cycle, not built yet. The pending row
-       ``miss:kick_growth_signed`` stands until then.
+     - As R16.
    * - R31 A regulator that cuts only G1 drives the pins' DC control out of its range
      - The case of R17, found again on the revised plan. At R1 = 40 kOhm the
        regulator brings each G1 down to about 4.7 nA while G2 still sinks
@@ -542,6 +550,22 @@ Findings
        ``test_proportional_path_matches_its_transconductance`` and
        ``test_pins_settle_after_power_up`` in ``tests/test_xo_core.py``, and
        the loop table of ``doc/core_study.md``.
+   * - R40 The drivers' gate capacitance divides the coupling, and -Re(Z_i) falls far under the row
+     - On the xo_core schematic at the start-up bias, -Re(Z_i) is 115.4 kOhm
+       to 124.5 kOhm over the locked corners and crossings. Each PMOS gate
+       line carries about 0.5 pF and each NMOS gate line about 0.8 pF against
+       a 0.5 pF coupling capacitor, and the long NMOS stacks run in moderate
+       inversion at about 13 per volt. Larger coupling capacitors alone reach
+       at most 162 kOhm at ss_cold before the pins latch near 1 pF, and a
+       PMOS unit of L 5 um with Cc = 0.7 pF reaches 179 kOhm.
+     - high
+     - Not fixed. The gate capacitance of the NMOS units and the pair current
+       are the levers that remain, and the study of the NMOS sizes and Cc
+       (finding B14) owns them.
+     - ``test_negative_resistance_reaches_the_row`` in
+       ``tests/test_core_startup.py``, which fails today (pending row
+       ``miss:rneg_startup_schematic``), and the start-up tables of
+       ``doc/core_study.md``.
 
 Runs
 ----

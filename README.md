@@ -18,8 +18,8 @@ dasher-quartz is a Python library of klayout.db layout primitives and blocks for
 | Guard ring and shield presence check, against what each block declares | `src/dasher_quartz/checks/guards.py` | built, run by `make guards` on every block, see `doc/guards.md` |
 | Pierce and symmetric-driver analysis, nodal core model, gm/ID tables and sizing | `src/dasher_quartz/analysis/` | built, see `doc/analysis.md` |
 | Crystal models for the benches, with their measurement | `models/xtal.spice`, `src/dasher_quartz/crystal.py` | built, see `doc/crystal.md` |
-| xo_core, the oscillator core with its driver pairs, clamps and pin loops, and xo32k, which joins it to bias_ref | device table `src/dasher_quartz/blocks/xo_core_devices.py`, which `scripts/schematics.py` writes into `cells/xo_core.spice` and `cells/xo32k.spice` | schematic only, studied by `scripts/core_study.py` and sized by `scripts/core_sizing.py`, see `doc/core_study.md` |
-| Pin loop figures and the core's benches | `src/dasher_quartz/pinloop.py`, `src/dasher_quartz/core_study.py`, `benches/xo_core_*.sp` | built |
+| xo_core, the oscillator core with its driver pairs, clamps and pin loops, and xo32k, which joins it to bias_ref | device table `src/dasher_quartz/blocks/xo_core_devices.py`, which `scripts/schematics.py` writes into `cells/xo_core.spice` and `cells/xo32k.spice` | schematic only, studied by `scripts/core_study.py` and `scripts/core_startup.py` and sized by `scripts/core_sizing.py`, see `doc/core_study.md` |
+| Pin loop and start-up figures and the core's benches | `src/dasher_quartz/pinloop.py`, `src/dasher_quartz/startup.py`, `src/dasher_quartz/core_study.py`, `benches/xo_core_*.sp` | built |
 | xo_core layout, regulator, clock buffer, top block | | not built yet |
 
 Everything that the specification asks for and that is not built yet stands in `signoff/pending`, one row each.

@@ -82,12 +82,14 @@ Over every conductance G, -Re(1 / (G + j B_total)) peaks at G = -abs(B_total) wi
 |---|---|---|
 | PMOS driver | its gate into its pin | `gm_p` |
 | NMOS driver | its gate into its pin | `gm_n` |
-| clamp D_p or D_n | each gate and ground | gm of that gate's driver over `ratio` |
-| coupling capacitor Cc | each gate and the opposite pin | `coupling` |
+| clamp D_p or D_n | each gate and ground | gm of that gate's driver over `ratio`, or over `ratio_n` for D_n when you give it |
+| coupling capacitor Cc | each gate and the opposite pin | `coupling`, or `coupling_n` for the NMOS gates when you give it |
 | gate capacitance | each PMOS or NMOS gate and ground | `gate_p`, `gate_n` |
 | pin capacitance | each pin and ground, without the coupling capacitors | `pin` |
 | output conductance | each pin and ground, both drivers | `output` |
 | static capacitance C0 | XA and XB | `c0`, 10 pF unless you give it |
+
+`nodal.stack(levels)` reduces a stack of devices with one gate, given each level's gm, gmb and gds from the drain end, to the transconductance and output conductance of one device. The core study builds its model of the drawn NMOS stacks that way, and `test_stack_of_two_levels_matches_the_hand_solution` checks it against the two-level solution by hand.
 
 `nodal.modes(core)` returns the natural frequencies of the same circuit with the motional arm removed, least stable first, and `nodal.unstable(core)` those with a positive real part. A core with an unstable mode latches or multivibrates, however large its -Re(Z_i) reads. `test_latched_core_still_reads_a_large_negative_resistance` shows such a case. N = 18 and Cc = 1 pF read 353 kOhm, above the 243 kOhm ceiling, while a mode at +6.3e4 1/s latches the pins.
 

@@ -1,6 +1,6 @@
-# Core study, part 1: xo_core and its pin loops
+# Core study: xo_core, its pin loops and its start-up
 
-xo_core is the oscillator core of xo32k. Each crystal pin has a driver pair, an NMOS driver and a PMOS driver whose currents are set by the clamps D_n and D_p, and each pair's gates follow the opposite pin through the coupling capacitors of xo_ccap. Because the crystal and the coupling capacitors pass no DC, each pin also has a slow loop of its own that holds it at VDD/2 against the mismatch of its pair. This part of the study draws the core as a schematic on bias_ref's real outputs, sizes it, and shows how the pins hold their DC level over mismatch at both ends of the bias range. The second part measures the negative resistance and the start-up rows on the same schematic.
+xo_core is the oscillator core of xo32k. Each crystal pin has a driver pair, an NMOS driver and a PMOS driver whose currents are set by the clamps D_n and D_p, and each pair's gates follow the opposite pin through the coupling capacitors of xo_ccap. Because the crystal and the coupling capacitors pass no DC, each pin also has a slow loop of its own that holds it at VDD/2 against the mismatch of its pair. The first part of the study draws the core as a schematic on bias_ref's real outputs, sizes it, and shows how the pins hold their DC level over mismatch at both ends of the bias range. The second part measures the negative resistance, the kick and the large-signal drive on the same schematic at every locked corner and crossing.
 
 The device table is `src/dasher_quartz/blocks/xo_core_devices.py`. `python3 scripts/schematics.py xo_core xo32k` writes it out as `cells/xo_core.spice` and as `cells/xo32k.spice`, which joins bias_ref and xo_core. You change the table and never the netlists. The core holds only sg13_lv_nmos, sg13_lv_pmos and cap_cmim devices and the xo_ccap cell. The regulator and the clock buffer are not built yet, so xo32k leaves bias_ref's `reg` and `buf` outputs open.
 
@@ -114,13 +114,13 @@ The hand model takes the pins' capacitance below 1 kHz as 13 pF in common mode a
 | ff_hot | start | 70.4 | 17.6 | 216 | 771 | 113 | 263 | 291 | 48 | 5561 | 17.4 |
 | ff_hot | low | 70.4 | 17.6 | 216 | 771 | 23 | 53 | 222 | 77 | 5561 | 17.4 |
 
-## Running the study
+## Running the pin-loop study
 
 `python3 scripts/core_study.py --samples 30 --workers 4` runs the operating-point bench `benches/xo_core_op.sp` at the three locked corners and for 30 mismatch samples at each, the loop bench `benches/xo_core_loop.sp` at each corner and end in common and differential mode, the power-up bench `benches/xo_core_power.sp` at each corner and the held-pin bench `benches/xo_core_held.sp`, and prints the tables below. It took 444 s on four workers. Each ngspice run has one thread and the seeds are fixed. The script ends in CORE STUDY HOLDS, or in CORE STUDY MISSES with one line for each figure past its bound. `src/dasher_quartz/core_study.py` builds the decks and holds the bounds, and `src/dasher_quartz/pinloop.py` turns the readings into figures.
 
 `make test` runs `tests/test_xo_core.py`, which holds the nominal operating points, 30 mismatch samples of the pin levels at each corner, the loop against its hand model, the power-up at tt and the figures' own cases, in about a quarter of an hour on two cores.
 
-## Results
+## Pin-loop results
 
 The figures below are those that `python3 scripts/core_study.py --samples 30 --workers 4` printed in a clean clone of commit cc6f686, run on the schematic with the kit's models. The mismatch samples use the kit's mismatch models with seeds 1 to 30. Every bench holds xtal_c0, the crystal's C0 alone, across the pins. The lowest setting is the regulated line at a fifth of its start-up current, which the bench draws with a current source swept up in 20 steps.
 
@@ -219,4 +219,147 @@ The pin loops' share is the VDD current less that of bias_ref alone with its out
 - The imbalance read from the trim and the imbalance with the pins held differ by up to 1.5 percentage points, because with its input at the reference tap the trim pair does not steer exactly half its tail.
 - The power-up bench does not simulate the supply ramp. Runs that ramp the supply from 0 V stopped at ss_cold with a time step too small on bias_ref's node nbias while the reference started, so the bench starts from the reference running. bias_ref's own start-up is in `doc/bias_ref.md`.
 - Every bench sets gmin to 1e-15 S. At ss_cold the reference stack carries under a picoampere, and the default gmin of 1e-12 S across each junction pulls its centre tap tens of mV off.
-- Near 32.768 kHz the return ratio of the loops is under 0.001, so they hardly load the oscillation, but each NMOS gate line carries ten 3-unit stacks and each PMOS gate line twelve W 1 um, L 10 um units, which divide the coupling. The second part of the study measures -Re(Z_i) on these sizes.
+- Near 32.768 kHz the return ratio of the loops is under 0.001, so they hardly load the oscillation, but each NMOS gate line carries ten 3-unit stacks and each PMOS gate line twelve W 1 um, L 10 um units, which divide the coupling. The start-up part below measures what that costs.
+
+## Start-up at every corner and crossing
+
+The second part of the study asks whether the core, as sized above, can start the crystal. It measures the small-signal negative resistance that the motional arm sees, the kick that shows whether the pins latch or multivibrate, the supply current at the start-up bias, and the large-signal drive at ss_cold that must carry the doubled R1. Every figure comes from the xo32k schematic with bias_ref's real outputs, at the start-up bias, with the loops closed.
+
+### Corners and crossings
+
+The three locked corners come from the specification. The crossings move the supply of a locked corner to the other end of its range, or pair a MOS corner with the opposite resistor and capacitor corner at the temperature and supply of that corner. `spice.CROSSINGS` holds them.
+
+| Name | MOS | Resistors and capacitors | Temperature, C | VDD, V |
+|---|---|---|---|---|
+| tt | tt | typ | 27 | 1.20 |
+| ss_cold | ss | wcs | -40 | 1.08 |
+| ff_hot | ff | bcs | 85 | 1.32 |
+| ss_cold_high | ss | wcs | -40 | 1.32 |
+| ff_hot_low | ff | bcs | 85 | 1.08 |
+| ss_hot | ss | bcs | 85 | 1.32 |
+| ff_cold | ff | wcs | -40 | 1.08 |
+
+### Running the start-up study
+
+`python3 scripts/core_startup.py --workers 6` runs the ac bench `benches/xo_core_ac.sp` at every corner and crossing and the describing-function bench `benches/xo_core_df.sp` at ss_cold for each amplitude of the sweep, and prints the tables below. It took 266 s on six workers. The script ends in CORE START-UP HOLDS, or in CORE START-UP MISSES with one line for each figure past its bound. `core_study.start_up` and `core_study.describing` build and run the decks, and `src/dasher_quartz/startup.py` turns what ngspice wrote into figures.
+
+The ac bench works in three steps on one deck.
+
+| Step | What it does | Figures |
+|---|---|---|
+| Operating point | the start-up bias with xtal_c0 across the pins | the whole current of VDD and VDDX, and each driver's and clamp's gm, gds and gate capacitance for the nodal model |
+| .ac at 32.768 kHz | a unit current from XB into XA, C0 in place | -Re(Z_i) and Im(Z_i), the voltage across the pins |
+| .tran of 5 ms | a 10 nA pulse of 1 us into XA at 100 us, about 1 mV across the pins | kick_growth |
+
+kick_growth is the largest magnitude of the differential pin voltage over the last millisecond of the run, less its level before the kick, over the kick that the run itself shows at the end of the pulse. A run that ends in a negative half-cycle, or that has latched low, therefore reads as large as one that ends high. `tests/test_startup.py` holds a 300 mV multivibration at 3 kHz whose record ends near a negative peak, which reads 300 and fails the row, and a record that latches at -500 mV, which reads 500.
+
+The describing-function bench drives the pins with a sine from a floating source behind a 1 uF blocking capacitor, so the operating point is that of the open pins and the pin loops still set the pins' common level. The run lasts 40 periods at a step of a two-hundredth of a period. The script takes the fundamental of the voltage across the pins and of the current into XA over the last 8 periods, and refuses a run whose impedance over those periods differs by more than 1 % from the 8 periods before. The pins move in antiphase, so the peak of the differential fundamental is the peak-to-peak amplitude at each pin. The large-signal -Re(Z_i) includes C0, as the small-signal one does.
+
+`make test` runs `tests/test_core_startup.py`, which holds the ac bench at the three locked corners, the describing function at 10 mV against .ac at ss_cold, and the drive at the floor of the doubled-R1 row, in about four minutes on two cores. `tests/test_startup.py` holds the figures' own cases.
+
+### Start-up results
+
+The figures below are those that `python3 scripts/core_startup.py --workers 6` printed in a clean clone of commit 06616e1. The nodal column is the nodal core model of the analysis module, built from each operating point's own gm, gds and gate capacitance, with each NMOS stack reduced to one device. Its least stable mode is the mode with the largest real part, and a negative value means that every mode decays.
+
+| Condition | -Re(Z_i) by .ac, kOhm | Im(Z_i), kOhm | Nodal -Re(Z_i), kOhm | Nodal over .ac, % | Least stable mode, 1/s | kick_growth | Kick, mV | Pair, nA | VDD, nA | VDDX, nA | xo32k, nA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 121.7 | -509.3 | 119.6 | -1.8 | -252.4 | 0.0556 | 0.997 | 70.3 | 62.7 | 152.9 | 215.6 |
+| ss_cold | 121.5 | -501.1 | 119.9 | -1.3 | -195.1 | 0.2595 | 0.996 | 47.1 | 40.4 | 102.3 | 142.7 |
+| ff_hot | 116.9 | -517.7 | 114.5 | -2.1 | -324.8 | 0.0809 | 0.999 | 97.3 | 90.9 | 212.1 | 303.0 |
+| ss_cold_high | 124.5 | -502.5 | 122.7 | -1.5 | -172.7 | 0.2423 | 0.996 | 48.9 | 42.1 | 106.3 | 148.4 |
+| ff_hot_low | 115.4 | -516.6 | 113.1 | -2.0 | -370.7 | 0.0623 | 0.998 | 95.1 | 86.8 | 207.2 | 293.9 |
+| ss_hot | 119.6 | -519.6 | 116.7 | -2.4 | -343.3 | 0.1380 | 1.000 | 102.3 | 88.0 | 222.4 | 310.4 |
+| ff_cold | 120.8 | -500.2 | 119.3 | -1.2 | -192.8 | 0.2308 | 0.995 | 46.4 | 44.1 | 101.1 | 145.1 |
+
+Against the rows, the run gives the following.
+
+| Row | Limit | Worst figure | Where | Holds |
+|---|---|---|---|---|
+| rneg_startup | 200 kOhm or more | 115.4 kOhm | ff_hot_low | no |
+| no_latch | kick_growth of 1 or less | 0.2595 | ss_cold | yes |
+| startup_current | 400 nA or less | 310.4 nA | ss_hot | yes |
+
+The kick decays at every corner and crossing, and every mode of the nodal model decays. The slowest decay is at the cold end, where the pin loops are slowest: after the kick the pins move apart to about 2 mV within 50 us, as the gates follow and the drivers cancel part of C0, and the pin loops then pull them back with an undershoot over the next few milliseconds.
+
+### Nodal model of each operating point
+
+The table gives the elements that the nodal model takes from each operating point. The last three columns try every coupling capacitor from 0.3 pF to 1.5 pF on both gates at that operating point and give the largest -Re(Z_i) whose modes all decay, the capacitor that gives it, and the least capacitor at which the pins latch.
+
+| Condition | gm_p, uS | gm_n, uS | N_p | N_n | C_gate_p, pF | C_gate_n, pF | Cc, pF | C_pin, pF | g_out, nS | Greatest -Re(Z_i) with Cc alone, kOhm | At Cc, pF | Least Cc that latches, pF |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.873 | 0.911 | 12.06 | 10.08 | 0.500 | 0.833 | 0.500 | 0.0112 | 3.06 | 176.4 | 0.99 | 1.00 |
+| ss_cold | 1.660 | 0.829 | 12.03 | 10.05 | 0.468 | 0.793 | 0.550 | 0.0102 | 2.59 | 161.7 | 0.99 | 1.00 |
+| ff_hot | 2.115 | 0.967 | 12.08 | 10.01 | 0.536 | 0.887 | 0.451 | 0.0120 | 3.55 | 189.8 | 0.99 | 1.00 |
+| ss_cold_high | 1.716 | 0.851 | 12.06 | 10.10 | 0.473 | 0.797 | 0.550 | 0.0102 | 2.30 | 166.2 | 0.99 | 1.00 |
+| ff_hot_low | 2.072 | 0.952 | 12.06 | 9.98 | 0.532 | 0.885 | 0.451 | 0.0119 | 4.06 | 187.4 | 1.00 | 1.01 |
+| ss_hot | 2.170 | 0.963 | 12.05 | 10.05 | 0.529 | 0.849 | 0.451 | 0.0112 | 3.75 | 194.7 | 0.99 | 1.00 |
+| ff_cold | 1.657 | 0.857 | 12.07 | 10.11 | 0.482 | 0.831 | 0.550 | 0.0114 | 2.57 | 161.0 | 0.99 | 1.00 |
+
+### Describing function at ss_cold
+
+The sweep runs at ss_cold and the start-up bias, where the drive is least. The drive column is what the bench aims at, and the next column is the pin amplitude that the run shows.
+
+| Drive, mV | Pin peak-to-peak, mV | Large-signal -Re(Z_i), kOhm |
+|---|---|---|
+| 200 | 200.0 | 100.0 |
+| 250 | 250.0 | 91.4 |
+| 300 | 300.0 | 84.0 |
+| 350 | 350.0 | 77.7 |
+| 400 | 400.0 | 72.2 |
+| 450 | 450.0 | 67.1 |
+| 500 | 500.0 | 62.5 |
+| 550 | 550.0 | 58.3 |
+| 600 | 599.9 | 54.4 |
+| 700 | 699.9 | 47.8 |
+| 800 | 799.9 | 42.5 |
+
+The steady amplitude at each R1 is where the large-signal -Re(Z_i) falls through R1, interpolated between the two points around it. Since the regulator can only take drive away, the start-up bias gives the largest amplitude that the core can reach.
+
+| R1, kOhm | Pin peak-to-peak, mV | Margin over 0.85 of 400 mV, % |
+|---|---|---|
+| 40 | above 800, where -Re(Z_i) is still 42.5 kOhm | |
+| 80 | 331.5 | -2.5 |
+
+At 10 mV the describing function gives 121.46 kOhm against 121.54 kOhm by .ac at ss_cold, 0.06 % apart, which checks the bench's fundamental, its sense of current and its phase against the .ac figure.
+
+### Current against the budget
+
+The architecture's budget of the binding parts holds the regulator's line, which xo32k does not have yet, so the table gives both. The budget has no column for ss_cold or the crossings, and every condition is held against the 400 nA row.
+
+| Condition | xo32k, nA | Budget of the binding parts, nA | Budget without the regulator, nA | Limit, nA |
+|---|---|---|---|---|
+| tt | 215.6 | 237 | 231 | 400 |
+| ss_cold | 142.7 | none | none | 400 |
+| ff_hot | 303.0 | 352 | 343 | 400 |
+| ss_cold_high | 148.4 | none | none | 400 |
+| ff_hot_low | 293.9 | none | none | 400 |
+| ss_hot | 310.4 | none | none | 400 |
+| ff_cold | 145.1 | none | none | 400 |
+
+The ff_hot column is measured on the schematic, with bias_ref's drawn reference at bcs resistors and 85 C. The highest current is at ss_hot, where the pairs carry 102.3 nA against 97.3 nA at ff_hot.
+
+## N and Cc
+
+The study holds the starting point, N = 12 for the PMOS drivers, 10 for the NMOS stacks, and Cc = 0.5 pF, because no move of N and Cc alone reaches the negative-resistance row on these driver sizes.
+
+The drivers' gate capacitance is the cause. Each PMOS gate line carries about 0.5 pF and each NMOS gate line about 0.8 pF, against a 0.5 pF coupling capacitor, so the coupling reaches the gates divided by two to three. The NMOS stacks also run in moderate inversion, at a gm over current of about 13 per volt against 27 per volt for the PMOS units, so the NMOS drivers add less than half of what the PMOS drivers add. A larger Cc raises -Re(Z_i), but the relaxation mode crosses into the right half-plane near Cc = 1.0 pF, where (N - 1) Cc reaches C0 for the mean of the two mirror ratios, and the best stable figure is 161.7 kOhm at ss_cold and 161.0 kOhm at ff_cold. A larger N carries more gate capacitance in proportion, and the pair current is set by bias_ref.
+
+Trials on copies of commit 06616e1 show how far the moves that this part can make would go. The PMOS trial takes the W 1 um, L 5 um unit from the sizing table, which has 40 % of the gate capacitance and a mismatch sigma of 2.78 % against 1.81 %. The Cc trial draws each coupling capacitor as two 15.2 um squares, 0.70 pF at tt. Each ran `core_study.start_up` at the three locked corners and `core_study.describing` at 340 mV at ss_cold.
+
+| Trial | -Re(Z_i) tt, kOhm | ss_cold | ff_hot | Nodal at ss_cold, kOhm | kick_growth at ss_cold | Large-signal -Re(Z_i) at 340 mV, ss_cold, kOhm |
+|---|---|---|---|---|---|---|
+| As drawn | 121.7 | 121.5 | 116.9 | 119.9 | 0.2595 | under 80, from the sweep |
+| PMOS W 1 um, L 5 um | 140.8 | 144.3 | 130.1 | 143.0 | 0.2527 | 80.8 |
+| Cc = 0.7 pF | 151.4 | 146.6 | 150.8 | 145.4 | 0.1500 | 84.7 |
+| Both | 184.3 | 179.1 | 180.5 | 178.6 | 0.1308 | 86.9 |
+
+The nodal model follows every trial within 3 %, so it can carry the next sizing. Even both moves together stay 8 % to 11 % under the row. What remains is the NMOS gate capacitance and its gm over current, which finding B14 and the sizing of the regulated end (finding B15) already tie to the NMOS units, and the pair current, which bias_ref's output ratios set. Neither is moved here.
+
+## Limits of the start-up figures
+
+- `miss:rneg_startup_schematic` holds the negative resistance: 115.4 kOhm to 124.5 kOhm at every corner and crossing, against 200 kOhm. `test_negative_resistance_reaches_the_row` fails on it as an expected failure at each locked corner.
+- `miss:amplitude_r1x2_drive` holds the doubled-R1 drive: at ss_cold the start-up bias carries 80 kOhm at 331.5 mV a pin, 2.5 % under the 340 mV floor. `test_drive_at_ss_cold_carries_the_doubled_r1` fails on it as an expected failure. Each trial above meets that floor, with up to 8.6 % of margin on the load.
+- The figures come from the schematic with no wiring. C_pin in the nodal model counts only the devices' own drain charge and the follower's gate, about 0.01 pF, where the drawn pins will carry up to 0.5 pF of routing and the coupling capacitors' bottom plates.
+- The sweep stops at 800 mV, where -Re(Z_i) is still 42.5 kOhm, so the amplitude at R1 = 40 kOhm lies above the sweep. The regulator must bring it down to the 400 mV target.
+- The kick and the describing function run at the nominal corners only, not over mismatch samples. The locked rows rneg_mismatch and current_mismatch wait for the sign-off ac bench.
+- The trials changed the schematic only. The xo_ccap cell that is drawn still holds 0.5 pF capacitors, and the PMOS unit of L 5 um has not been through the pin-loop study.
