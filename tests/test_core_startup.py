@@ -1,5 +1,6 @@
 """Start-up figures of the xo_core schematic: negative resistance, kick and drive."""
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -8,7 +9,7 @@ from dasher_quartz import core_study, spice, startup
 from dasher_quartz.analysis import nodal
 
 CORNERS = tuple(spice.CORNERS)
-OMEGA = 2 * 3.141592653589793 * startup.FREQUENCY
+OMEGA = 2 * math.pi * startup.FREQUENCY
 
 # Lowest pin amplitude that the doubled R1 may leave at ss_cold, V peak-to-peak, and the load, Ohm
 DOUBLED_FLOOR = startup.TARGET_SHARE * startup.TARGET
