@@ -15,6 +15,9 @@ OMEGA = 2 * math.pi * startup.FREQUENCY
 DOUBLED_FLOOR = startup.TARGET_SHARE * startup.TARGET
 DOUBLED_LOAD = 80e3
 
+# Capacitance of xtal_c0 across the pins, F
+C0 = 10e-12
+
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
@@ -27,9 +30,13 @@ def runs(tmp_path_factory):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_kick_decays(runs, corner):
+    # Expect the pulse's charge over C0 across the pins, positive on xa, since the gates and pins add
+    # only a few percent within the microsecond of the pulse
     figures = runs[corner]
-    print(f"{corner}: kick {figures['kick'] * 1e3:.3f} mV, kick_growth {figures['growth']:.4f}")
-    assert 0.5e-3 < abs(figures["kick"]) < 2e-3
+    hand = core_study.KICK_CURRENT * core_study.KICK_WIDTH / C0
+    print(f"{corner}: kick {figures['kick'] * 1e3:.3f} mV against {hand * 1e3:.3f} mV by hand, "
+          f"kick_growth {figures['growth']:.4f}")
+    assert figures["kick"] == pytest.approx(hand, rel=0.05)
     assert figures["growth"] <= startup.KICK_LIMIT
 
 

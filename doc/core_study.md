@@ -251,7 +251,7 @@ The ac bench works in three steps on one deck.
 | .ac at 32.768 kHz | a unit current from XB into XA, C0 in place | -Re(Z_i) and Im(Z_i), the voltage across the pins |
 | .tran of 5 ms | a 10 nA pulse of 1 us into XA at 100 us, about 1 mV across the pins | kick_growth |
 
-kick_growth is the largest magnitude of the differential pin voltage over the last millisecond of the run, less its level before the kick, over the kick that the run itself shows at the end of the pulse. A run that ends in a negative half-cycle, or that has latched low, therefore reads as large as one that ends high. `tests/test_startup.py` holds a 300 mV multivibration at 3 kHz whose record ends near a negative peak, which reads 300 and fails the row, and a record that latches at -500 mV, which reads 500.
+kick_growth is the largest magnitude of the differential pin voltage over the last millisecond of the run, less its level before the kick, over the kick that the run itself shows at the end of the pulse. A run that ends in a negative half-cycle, or that has latched low, therefore reads as large as one that ends high. The kicks that the runs show, 0.995 mV to 1.000 mV, are the pulse's 10 fC over C0 within 0.5 %, and `test_kick_decays` holds them within 5 % of that hand figure. `tests/test_startup.py` holds a 300 mV multivibration at 3 kHz whose record ends near a negative peak, which reads 300 and fails the row, and a record that latches at -500 mV, which reads 500.
 
 The describing-function bench drives the pins with a sine from a floating source behind a 1 uF blocking capacitor, so the operating point is that of the open pins and the pin loops still set the pins' common level. The run lasts 40 periods at a step of a two-hundredth of a period. The script takes the fundamental of the voltage across the pins and of the current into XA over the last 8 periods, and refuses a run whose impedance over those periods differs by more than 1 % from the 8 periods before. The pins move in antiphase, so the peak of the differential fundamental is the peak-to-peak amplitude at each pin. The large-signal -Re(Z_i) includes C0, as the small-signal one does.
 
