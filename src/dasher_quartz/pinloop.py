@@ -52,6 +52,34 @@ def listed(name, values):
         raise PinLoopError(f"{name} is {values!r}, not a sequence of numbers") from None
 
 
+def columns(first, second, least, convert=real):
+    """Two named sequences of equal length as lists, the first of reals and the second made by convert.
+
+    first and second are (name, sequence) pairs, and each must hold least
+    entries or more.
+    """
+    (first_name, firsts), (second_name, seconds) = first, second
+    firsts = listed(first_name, firsts)
+    seconds = listed(second_name, seconds)
+    if len(firsts) != len(seconds):
+        raise PinLoopError(f"{len(firsts)} {first_name} against {len(seconds)} {second_name}")
+    if len(firsts) < least:
+        raise PinLoopError(f"{len(firsts)} {first_name}, {least} or more needed")
+    firsts = [real(f"entry {index} of {first_name}", value) for index, value in enumerate(firsts)]
+    seconds = [convert(f"entry {index} of {second_name}", value) for index, value in enumerate(seconds)]
+    return firsts, seconds
+
+
+def waveform(times, values, least=2):
+    """Times and values as lists of finite floats of equal length, least or more, with rising times."""
+    times, values = columns(("times", times), ("values", values), least)
+    for index in range(1, len(times)):
+        if times[index] <= times[index - 1]:
+            raise PinLoopError(f"time {index} is {times[index]!r} s, "
+                               f"not after time {index - 1} at {times[index - 1]!r} s")
+    return times, values
+
+
 def offsets(levels, supply):
     """Offset of each pin's DC level from mid-supply, in volts, in the order given."""
     supply = real("supply", supply)
@@ -155,15 +183,7 @@ def loop_gain(open_impedances, closed_impedances):
 
 def sweep(frequencies, gains):
     """Frequencies and return ratios of a sweep as floats and complex, 3 or more finite pairs."""
-    frequencies = listed("frequencies", frequencies)
-    gains = listed("gains", gains)
-    if len(frequencies) != len(gains):
-        raise PinLoopError(f"{len(frequencies)} frequencies against {len(gains)} gains")
-    if len(frequencies) < 3:
-        raise PinLoopError(f"sweep of {len(frequencies)} points, 3 or more needed")
-    frequencies = [real(f"frequency {index}", value) for index, value in enumerate(frequencies)]
-    gains = [phasor(f"gain {index}", value) for index, value in enumerate(gains)]
-    return frequencies, gains
+    return columns(("frequencies", frequencies), ("gains", gains), 3, phasor)
 
 
 def crossover(frequencies, gains):
@@ -244,18 +264,7 @@ def settling_time(times, values, band, final=None):
     final defaults to the last value. A given final that the last sample
     misses by more than band means the run ends before the waveform settles.
     """
-    times = listed("times", times)
-    values = listed("values", values)
-    if len(times) != len(values):
-        raise PinLoopError(f"{len(times)} times against {len(values)} values")
-    if len(times) < 2:
-        raise PinLoopError(f"waveform of {len(times)} samples, 2 or more needed")
-    times = [real(f"time {index}", value) for index, value in enumerate(times)]
-    values = [real(f"value {index}", value) for index, value in enumerate(values)]
-    for index in range(1, len(times)):
-        if times[index] <= times[index - 1]:
-            raise PinLoopError(f"time {index} is {times[index]!r} s, "
-                               f"not after time {index - 1} at {times[index - 1]!r} s")
+    times, values = waveform(times, values)
     band = real("band", band)
     if band <= 0:
         raise PinLoopError(f"band is {band!r}, not above 0")

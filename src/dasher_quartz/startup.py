@@ -3,7 +3,7 @@
 import cmath
 import math
 
-from . import spice
+from . import pinloop, spice
 
 FREQUENCY = 32768.0
 
@@ -30,21 +30,11 @@ class StartupError(ValueError):
 
 
 def record(times, values, name):
-    """Times and values as lists of floats, of equal length, finite, with rising times."""
+    """Times and values as lists of floats, of equal length, finite, three or more, with rising times."""
     try:
-        times = [float(time) for time in times]
-        values = [float(value) for value in values]
-    except (TypeError, ValueError) as error:
-        raise StartupError(f"{name} holds a value that is not a number") from error
-    if len(times) != len(values):
-        raise StartupError(f"{name} has {len(times)} times and {len(values)} values")
-    if len(times) < 3:
-        raise StartupError(f"{name} holds {len(times)} points, too few to read")
-    if not all(math.isfinite(number) for number in times + values):
-        raise StartupError(f"{name} holds a value that is not finite")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise StartupError(f"the times of {name} do not rise")
-    return times, values
+        return pinloop.waveform(times, values, least=3)
+    except pinloop.PinLoopError as error:
+        raise StartupError(f"{name}: {error}") from None
 
 
 def level(times, values, at):
