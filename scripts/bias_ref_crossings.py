@@ -24,8 +24,7 @@ def deck(process, resistor, temp, vdd):
     bench = (root / "benches" / "iref.sp").read_text()
     bench = bench.replace("xdut ", "x1 ").replace("xdut.", "x1.")
     bench = bench.replace("print core_na", reference.diode_probes() + "print core_na", 1)
-    return (f"* bias_ref crossing\n.lib cornerMOSlv.lib mos_{process}\n.lib cornerRES.lib res_{resistor}\n"
-            f".lib cornerCAP.lib cap_{resistor}\n.temp {temp}\n.param vdd={vdd}\n"
+    return (f"* bias_ref crossing\n{spice.model_lines(process, float(temp), resistor)}.param vdd={vdd}\n"
             f"{(root / 'cells' / 'bias_ref.spice').read_text()}\n{bench}")
 
 

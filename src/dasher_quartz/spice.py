@@ -55,6 +55,11 @@ def header(corner, seed=None):
     if corner not in CONDITIONS:
         raise SpiceError(f"unknown corner {corner!r}")
     process, temp, _, passive = CONDITIONS[corner]
+    return model_lines(process, temp, passive, seed)
+
+
+def model_lines(process, temp, passive, seed=None):
+    """Model and temperature lines for a MOS corner, a temperature and a resistor and capacitor corner."""
     if seed is None:
         lines = ""
         library = f"mos_{process}"
