@@ -129,7 +129,7 @@ def describing(times, voltage, current, cycles, frequency=FREQUENCY):
     if change > SETTLED:
         raise StartupError(f"the impedance moved by {change * 100:.2f} % between the last two windows of "
                            f"{cycles} cycles, so the drive has not settled")
-    return abs(fundamental(times, voltage, late, cycles, frequency)), -impedances[1].real
+    return abs(volts), -impedances[1].real
 
 
 def read_drive(path, cycles, frequency=FREQUENCY):
