@@ -360,6 +360,6 @@ The nodal model follows every trial within 3 %, so it can carry the next sizing.
 - `miss:rneg_startup_schematic` holds the negative resistance: 115.4 kOhm to 124.5 kOhm at every corner and crossing, against 200 kOhm. `test_negative_resistance_reaches_the_row` fails on it as an expected failure at each locked corner.
 - `miss:amplitude_r1x2_drive` holds the doubled-R1 drive: at ss_cold the start-up bias carries 80 kOhm at 331.5 mV a pin, 2.5 % under the 340 mV floor. `test_drive_at_ss_cold_carries_the_doubled_r1` fails on it as an expected failure. Each trial above meets that floor, with up to 8.6 % of margin on the load.
 - The figures come from the schematic with no wiring. C_pin in the nodal model counts only the devices' own drain charge and the follower's gate, about 0.01 pF, where the drawn pins will carry up to 0.5 pF of routing and the coupling capacitors' bottom plates.
-- The sweep stops at 800 mV, where -Re(Z_i) is still 42.5 kOhm, so the amplitude at R1 = 40 kOhm lies above the sweep. The unregulated core therefore fails the amplitude row, and the regulator must bring the swing down to the 400 mV target.
+- The sweep stops at 800 mV, where -Re(Z_i) is still 42.5 kOhm, so the amplitude at R1 = 40 kOhm lies above the sweep. The unregulated core fails the amplitude row, since it swings above 900 mV a pin at R1 = 40 kOhm at tt and ff_hot, and the regulator must bring the swing down to the 400 mV target.
 - The kick and the describing function run at the nominal corners only, not over mismatch samples. The schematic already fails the locked row rneg_mismatch, because its nominal -Re(Z_i) misses 200 kOhm at every corner, while current_mismatch waits for the sign-off ac bench.
 - The trials changed the schematic only. The xo_ccap cell that is drawn still holds 0.5 pF capacitors, and the PMOS unit of L 5 um has not been through the pin-loop study.
